@@ -1,0 +1,94 @@
+Design review
+=============
+
+The plan was reviewed before any design work by reading it against the specification and the locked limits, working concrete cases through it by hand. This table keeps each failing case that held, its severity, the fix that the design carries, and the test or run that covers it. A run that is listed as waiting does not exist yet, and signoff/pending names it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 26 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 1
+     - At ss_hot with R_opt of 120 to 150 ohm the drain can only fall to V_X plus about 0.2 V, so OP1dB lands at 6.1 to 7.7 dBm.
+     - high
+     - R_opt of 85 to 100 ohm, V_X 0.8 to 1.0 V at tt, M2 sized for about 0.3 V of overdrive at the 30 mA peak. The swing budget is set at ss_hot.
+     - ``op1db`` row of tx_power at ss_hot, run at every corner now.
+   * - 2
+     - With IREF missing, or while VG1 lags VG2 at enable, M2 carries only M1's leakage and V_X settles near VG2 less Vth2, 1.9 to 2.0 V at the ff corners, above M1's rating.
+     - high
+     - The VG2 divider top closes only once VG1 passes about 0.4 V.
+     - tx_power starts from the bias-enable edge, so ``stress_ratio`` judges the enable transient at every corner. The IREF-open run at ff_hot is a crossing run and waits.
+   * - 3
+     - VG2 taken from VDDA while the drain headroom follows VDD_PA. With VDD_PA at 2.375 V and VDDA at 2.625 V, OP1dB falls about 1.35 dB.
+     - high
+     - The VG2 divider hangs from VDD_PA, and VDDA is declared the same rail.
+     - Crossing run with VDDA 50 mV above VDD_PA. It waits.
+   * - 4
+     - Judging the V_X peak at ff_cold misses ff_hot, where Vth2 is about 0.15 V lower and V_X peaks about 0.13 V higher.
+     - medium
+     - The V_X target of 1.6 V is set at ff_hot.
+     - ``voltage_stress`` row of tx_power at ff_hot, run now. tx_power also prints ``vx_peak_v``.
+   * - 5
+     - At ss_cold a stacked diode cascode puts the IREF pin above VDDA, a thick-oxide transmission gate passes nothing from about 1.05 to 1.4 V, and a PMOS-input comparator accepts at most about 0.9 V.
+     - medium
+     - Low-voltage cascode mirrors, REP near 0.35 V, DET at most 0.9 V, PMOS-input comparators, and no node read by the mux or the comparators between 0.95 and 1.5 V.
+     - ``detector`` row at ss_cold, read through ATEST, and ``iref_v`` printed by tx_idle at every corner.
+   * - 6
+     - The match_out loss budget ignored the drain capacitance that the shunt coil resonates and the coil's DC drop.
+     - medium
+     - A 0.6 dB budget at 85 to 100 ohm with the drain capacitance, and 0.1 V of coil drop counted in the swing.
+     - ``match_out_loss_db`` printed by tx_power.
+   * - 7
+     - No bench showed that PD cuts the current. PD passed only through synthesised logic, and the comparators' inner nodes floated in power-down.
+     - medium
+     - PD enters the bias block's own enable gate, and the comparators clamp their inner nodes in power-down.
+     - ``powerdown`` row of tx_idle, driven from the real PD pin with CLK stopped, from both comparator states.
+   * - 8
+     - One drive and one wide window let a part 2 dB short on OP1dB latch TEST_PASS.
+     - medium
+     - TEST_FAIL is sticky over the strobes of one TEST_EN, and the tester strobes at a small drive and near compression, each with its own window. The test's resolution is the detector's error.
+     - ``self_test`` row of tx_top, which strobes at two drives and once without drive. The run with VDD_PA lowered waits.
+   * - 9
+     - The BIAS_ON level shifter kept its state when VDDD dropped, so the PA kept drawing about 10 mA in sleep.
+     - medium
+     - The shifter falls to off when both of its inputs sit at 0 V.
+     - ``powerdown`` row of tx_idle, case with VDDD removed.
+   * - 10
+     - The replica M1R sits at Vds = VG1 while M1 sits at V_X, so I_Q comes out about 11 % low at ss_cold and 10 % high at ff_hot.
+     - medium
+     - I_Q is printed at every corner. A cascode on the replica follows only if the spread costs the compression margin.
+     - ``iq_ma`` printed by tx_idle at every corner.
+   * - 11
+     - The body-tied comparison mixed levels of extraction, so the IMD3 difference held extraction effects as well as the technique.
+     - low
+     - The twin is made by shorting M2's body to its source in the very netlist that the model bench simulates.
+     - ``imd3_vs_bodytied`` row of the model bench. It waits.
+   * - 12
+     - The quiescent budget said 30 mW where its parts add to 32 mW at 12 mA.
+     - low
+     - The budget states 32 mW at 12 mA.
+     - ``quiescent`` row of tx_idle.
+   * - 13
+     - A tester that stops CLK during a test and then lowers TEST_EN leaves TEST_BIAS high, because the synchronised sequencer never sees the fall, so PD cannot cut the 12 mA of the power stage.
+     - high
+     - The bias block's own gate forms BIAS_ON = not PD, or (TEST_BIAS and the raw TEST_EN pin). The sequencer's flops reset asynchronously, so a reset needs no clock.
+     - Case ``after_test_ua`` of tx_idle, within the ``powerdown`` row.
+   * - 14
+     - A good part near compression gives about 10.4 dBm at RFOUT, which drives DET above the highest allowed VTH_HI of 0.95 V, so the strobe near compression latches TEST_FAIL.
+     - medium
+     - The detector's coupling is scaled so that DET stays below 0.9 V up to about 12 dBm at every corner.
+     - ``detector`` row, and the second strobe of tx_top near compression.
+   * - 15
+     - Gain, compression and PAE bind on extracted transistors, but a configuration of kind models signs them off on the schematic, where the inter-cascode capacitance of the layout is missing.
+     - medium
+     - pa_core and bias get a configuration of kind analog with DRC and LVS, and tx_power runs on their extracted netlists once they are drawn.
+     - Layout of pa_core and bias. It waits.
+   * - 16
+     - TEST_DONE stays high from the first strobe, so a tester that waits for it after the second strobe reads TEST_PASS before the second sample has been taken.
+     - medium
+     - STROBE must stay high and low for at least three CLK periods, and the result is valid five CLK periods after each rising STROBE edge. The tester waits that time, not for TEST_DONE.
+     - tx_top reads the results after the valid time of each strobe. The check in the logic bench waits with the model.

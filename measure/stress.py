@@ -1,0 +1,143 @@
+"""Device voltage stress from a netlist and its node waveforms."""
+
+import itertools
+import re
+
+import numpy as np
+
+# Ratings of the kit's MOS devices, in volts, and the terminal pairs that they bind.
+# Thin-oxide devices are rated across any two terminals. Thick-oxide devices are
+# rated across the gate oxide and from drain to source.
+ALL_PAIRS = tuple(itertools.combinations("dgsb", 2))
+OXIDE_PAIRS = (("g", "s"), ("g", "d"), ("g", "b"), ("d", "s"))
+RATINGS = (
+    (re.compile(r"^sky130_fd_pr__[np]fet_g5v0d10v5"), 5.0, OXIDE_PAIRS),
+    (re.compile(r"^sky130_fd_pr__[np]fet_01v8"), 1.8, ALL_PAIRS),
+)
+
+# Subcircuits left out of the figure: the kit's standard cells run from VDDD,
+# whose range the kit rates for its logic.
+EXCLUDED = re.compile(r"^sky130_fd_sc_")
+
+
+class NetlistError(ValueError):
+    """A netlist that cannot be flattened."""
+
+
+def _logical_lines(text):
+    """Join continuation lines and drop comments."""
+    lines = []
+    for raw in text.splitlines():
+        line = re.split(r"\s[$;]", raw)[0].strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+"):
+            if not lines:
+                raise NetlistError("continuation line with nothing to continue")
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line)
+    return lines
+
+
+def parse_subcircuits(text):
+    """Return (subcircuits, top instances) of a SPICE text.
+
+    A subcircuit is (ports, instances); an instance is (name, nodes, master).
+    Only X instances are kept, because every kit MOS device is a subcircuit.
+    """
+    subcircuits = {}
+    top = []
+    current = None
+    for line in _logical_lines(text):
+        fields = line.split()
+        keyword = fields[0].lower()
+        if keyword == ".subckt":
+            if current is not None:
+                raise NetlistError(f"nested .subckt {fields[1]}")
+            ports = [f.lower() for f in fields[2:] if "=" not in f and f.lower() != "params:"]
+            current = (fields[1].lower(), ports, [])
+        elif keyword == ".ends":
+            if current is None:
+                raise NetlistError(".ends with no .subckt")
+            subcircuits[current[0]] = (current[1], current[2])
+            current = None
+        elif keyword.startswith("x"):
+            words = [f for f in fields[1:] if "=" not in f]
+            if not words:
+                raise NetlistError(f"instance {fields[0]} has no master")
+            instance = (fields[0].lower(), [w.lower() for w in words[:-1]], words[-1].lower())
+            (current[2] if current is not None else top).append(instance)
+    if current is not None:
+        raise NetlistError(f".subckt {current[0]} has no .ends")
+    return subcircuits, top
+
+
+def flatten_devices(subcircuits, top):
+    """Return [(path, model, {terminal: node})] of every rated MOS device."""
+    devices = []
+
+    def walk(instances, prefix, netmap):
+        for name, nodes, master in instances:
+            path = prefix + name
+            mapped = [netmap.get(n, n if n in ("0", "gnd") else (prefix + n)) for n in nodes]
+            mapped = ["0" if n in ("0", "gnd") else n for n in mapped]
+            if EXCLUDED.match(master):
+                continue
+            for pattern, _, _ in RATINGS:
+                if pattern.match(master):
+                    if len(mapped) != 4:
+                        raise NetlistError(f"{path}: a MOS device needs four nodes")
+                    devices.append((path, master, dict(zip("dgsb", mapped))))
+                    break
+            else:
+                if master.startswith("sky130_fd_pr__") and "fet" in master:
+                    raise NetlistError(f"{path}: no rating for {master}")
+                if master in subcircuits:
+                    ports, children = subcircuits[master]
+                    if len(ports) != len(mapped):
+                        raise NetlistError(f"{path}: {len(mapped)} nodes for {len(ports)} ports of {master}")
+                    walk(children, path + ".", dict(zip(ports, mapped)))
+
+    walk(top, "", {})
+    return devices
+
+
+def rating_of(master):
+    """Return (volts, terminal pairs) for a kit MOS model."""
+    for pattern, volts, pairs in RATINGS:
+        if pattern.match(master):
+            return volts, pairs
+    raise NetlistError(f"no rating for {master}")
+
+
+def worst_stress(devices, waveforms, select=None):
+    """Return (ratio, device path, terminal pair) of the most stressed device.
+
+    waveforms maps node names to voltage arrays on one time base; ground is 0.
+    select is an optional boolean mask of the time points to judge.
+    """
+    if not devices:
+        raise NetlistError("no rated MOS device in the netlist")
+    worst = (-1.0, None, None)
+    for path, master, terminals in devices:
+        volts, pairs = rating_of(master)
+        for a, b in pairs:
+            va = _node(waveforms, terminals[a])
+            vb = _node(waveforms, terminals[b])
+            difference = np.atleast_1d(np.abs(va - vb))
+            if select is not None and difference.size > 1:
+                difference = difference[select]
+            ratio = float(np.max(difference)) / volts
+            if ratio > worst[0]:
+                worst = (ratio, path, a + b)
+    return worst
+
+
+def _node(waveforms, node):
+    if node == "0":
+        return 0.0
+    key = node.lower()
+    if key not in waveforms:
+        raise NetlistError(f"no waveform for node {node}")
+    return np.asarray(waveforms[key], dtype=float)

@@ -1,0 +1,105 @@
+"""Figures of the stepped-drive power sweep."""
+
+import sys
+
+import numpy as np
+
+from measure import compression, deck, raw, rf, stress
+
+LOAD_OHMS = 50.0
+SOURCE_OHMS = 50.0
+
+
+def node(vectors, name):
+    """Return a node voltage under either of ngspice's names for it."""
+    for key in (name.lower(), f"v({name.lower()})"):
+        if key in vectors:
+            return vectors[key]
+    raise raw.RawError(f"no waveform for node {name}")
+
+
+def node_waveforms(vectors):
+    """Map bare node names to their waveforms."""
+    table = {}
+    for key, values in vectors.items():
+        bare = key[2:-1] if key.startswith("v(") and key.endswith(")") else key
+        table[bare] = np.real(values)
+    return table
+
+
+def sweep(vectors, values):
+    """Return per-step available power, output power and supply power in watts."""
+    time = np.real(raw.vector(vectors, "time"))
+    frequency = values["rf_frequency"]
+    cycles = int(round(values["rf_cycles"]))
+    step = values["rf_step"]
+    start = values["rf_start"]
+    count = int(round(values["rf_last_dbm"] - values["rf_first_dbm"])) + 1
+    emf = np.real(node(vectors, "emf"))
+    output = np.real(node(vectors, "rfout"))
+    supply_volts = np.real(node(vectors, "vdd_pa"))
+    supply_amps = -np.real(raw.vector(vectors, "vpa#branch"))
+
+    # Measure the second half of every step
+    available, delivered, supplied = [], [], []
+    for k in range(count):
+        end = start + (k + 1) * step
+        begin = end - (cycles // 2) / frequency
+        source = rf.phasor(time, emf, frequency, begin, cycles // 2)
+        available.append(abs(source) ** 2 / (8 * SOURCE_OHMS))
+        delivered.append(rf.load_power(rf.phasor(time, output, frequency, begin, cycles // 2), LOAD_OHMS))
+        supplied.append(rf.mean_value(time, supply_volts * supply_amps, begin, end))
+    return np.array(available), np.array(delivered), np.array(supplied)
+
+
+def match_loss_db(vectors, values):
+    """Return the dissipative loss of the lone output match over its last cycles."""
+    time = np.real(raw.vector(vectors, "time"))
+    frequency = values["rf_frequency"]
+    begin = time[-1] - 10 / frequency
+    voltage = rf.phasor(time, np.real(node(vectors, "loss_drain")), frequency, begin, 10)
+    current = rf.phasor(time, np.real(raw.vector(vectors, "vloss_probe#branch")), frequency, begin, 10)
+    entering = 0.5 * np.real(voltage * np.conj(current))
+    leaving = rf.load_power(rf.phasor(time, np.real(node(vectors, "loss_out")), frequency, begin, 10), LOAD_OHMS)
+    if entering <= 0 or leaving <= 0:
+        raise ValueError("the output match gave no power to measure")
+    return float(10 * np.log10(entering / leaving))
+
+
+def main():
+    folder = deck.run_folder()
+    text = deck.netlist_text(folder)
+    values = deck.parameters(text)
+    print(f"reading {folder / 'tx_power.raw'}", flush=True)
+    vectors = raw.read_raw(folder / "tx_power.raw")
+
+    # Gain, compression and efficiency
+    available, delivered, supplied = sweep(vectors, values)
+    available_dbm = rf.power_dbm(available)
+    output_dbm = rf.power_dbm(delivered)
+    efficiency = compression.power_added_efficiency(delivered, available, supplied)
+    for pin, pout, pae in zip(available_dbm, output_dbm, efficiency):
+        print(f"step: available {pin:7.2f} dBm, output {pout:7.2f} dBm, gain {pout - pin:6.2f} dB, PAE {pae:5.1f} %")
+    gain = compression.small_signal_gain(available_dbm, output_dbm)
+    op1db, position = compression.compression_point(available_dbm, output_dbm)
+    pae = compression.at_step(efficiency, position)
+
+    # Stress from the enable edge to the end of the compression step
+    time = np.real(raw.vector(vectors, "time"))
+    last = values["rf_start"] + (int(np.ceil(position)) + 1) * values["rf_step"]
+    devices = stress.flatten_devices(*stress.parse_subcircuits(text))
+    ratio, device, pair = stress.worst_stress(devices, node_waveforms(vectors), select=time <= last)
+    print(f"most stressed: {device} across {pair}, {len(devices)} devices judged")
+    inner = np.real(node(vectors, "xdut.xanalog.xpa.x"))
+
+    print(f"gain_db = {gain:.4f}")
+    print(f"op1db_dbm = {op1db:.4f}")
+    print(f"pae_pct = {pae:.4f}")
+    print(f"stress_ratio = {ratio:.4f}")
+    print(f"match_out_loss_db = {match_loss_db(vectors, values):.4f}")
+    print(f"vx_peak_v = {float(np.max(inner[time <= last])):.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

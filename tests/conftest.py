@@ -1,0 +1,6 @@
+"""Test set-up: import the measurement package from the project root."""
+
+import pathlib
+import sys
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))

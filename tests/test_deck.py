@@ -1,0 +1,29 @@
+"""Tests of the deck parameter reader."""
+
+import pytest
+
+from measure import deck
+
+
+def test_numbers_with_suffixes():
+    assert deck.spice_number("520n") == pytest.approx(520e-9)
+    assert deck.spice_number("2.44e9") == pytest.approx(2.44e9)
+    assert deck.spice_number("1meg") == pytest.approx(1e6)
+    assert deck.spice_number("-20") == -20
+
+
+def test_expressions_in_order():
+    text = ".param rf_frequency=2.44e9\n.param rf_cycles=20 rf_start=520n\n.param rf_step={rf_cycles/rf_frequency}\n"
+    values = deck.parameters(text)
+    assert values["rf_step"] == pytest.approx(20 / 2.44e9)
+    assert values["rf_start"] == pytest.approx(520e-9)
+
+
+def test_unknown_name_fails():
+    with pytest.raises(deck.DeckError):
+        deck.parameters(".param a={b*2}\n")
+
+
+def test_garbled_number_fails():
+    with pytest.raises(deck.DeckError):
+        deck.spice_number("fast")

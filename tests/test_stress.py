@@ -1,0 +1,87 @@
+"""Tests of the device stress figure."""
+
+import numpy as np
+import pytest
+
+from measure import stress
+
+NETLIST = """* stress case
+.subckt stage in out vdd vss
+xm1 mid in vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=2 nf=1
+xm2 out bias mid body sky130_fd_pr__nfet_g5v0d10v5 l=0.5 w=4 nf=1
++ mult=1 m=1
+r1 body mid 4k
+.ends stage
+.subckt sky130_fd_sc_hd__buf_2 A VGND VNB VPB VPWR X
+xa X A VGND VNB sky130_fd_pr__nfet_01v8 l=0.15 w=1
+.ends
+x1 gate drain vpa 0 stage
+xlogic d 0 0 vd vd q sky130_fd_sc_hd__buf_2
+"""
+
+
+def waveforms(mid_peak, drain_peak):
+    time = np.linspace(0, 1, 101)
+    return {
+        "gate": 0.5 + 0 * time,
+        "drain": 2.5 + drain_peak * np.sin(2 * np.pi * time),
+        "x1.mid": 0.9 + mid_peak * np.sin(2 * np.pi * time),
+        "x1.bias": 1.6 + 0 * time,
+        "x1.body": 0.9 + 0 * time,
+        "q": 1.95 + 0 * time,
+        "vd": 1.95 + 0 * time,
+        "d": 0 * time,
+    }
+
+
+def devices():
+    return stress.flatten_devices(*stress.parse_subcircuits(NETLIST))
+
+
+def test_flattening_maps_ports_and_skips_logic():
+    found = {path: (model, nodes) for path, model, nodes in devices()}
+    assert set(found) == {"x1.xm1", "x1.xm2"}
+    assert found["x1.xm1"][1] == {"d": "x1.mid", "g": "gate", "s": "0", "b": "0"}
+    assert found["x1.xm2"][1]["d"] == "drain"
+
+
+def test_thin_device_known_answer():
+    ratio, path, pair = stress.worst_stress(devices(), waveforms(0.9, 0.0))
+    # x1.mid reaches 1.8 V against ground on a 1.8 V device
+    assert ratio == pytest.approx(1.0, abs=1e-3)
+    assert path == "x1.xm1"
+
+
+def test_thick_device_drain_to_source():
+    ratio, path, pair = stress.worst_stress(devices(), waveforms(0.0, 2.4))
+    # drain 4.9 V against source 0.9 V gives 4.0 V of 5.0 V
+    assert path == "x1.xm2" and pair == "ds"
+    assert ratio == pytest.approx(0.8, abs=1e-3)
+
+
+def test_worst_of_two_in_both_orders():
+    first = stress.worst_stress(devices(), waveforms(0.9, 2.4))
+    second = stress.worst_stress(devices()[::-1], waveforms(0.9, 2.4))
+    assert first[0] == pytest.approx(second[0])
+    assert first[1] == second[1] == "x1.xm1"
+
+
+def test_time_window_is_honoured():
+    mask = np.zeros(101, dtype=bool)
+    mask[:10] = True
+    ratio, _, _ = stress.worst_stress(devices(), waveforms(0.9, 0.0), select=mask)
+    assert ratio < 1.0
+
+
+def test_missing_waveform_fails():
+    data = waveforms(0.0, 0.0)
+    del data["x1.body"]
+    with pytest.raises(stress.NetlistError):
+        stress.worst_stress(devices(), data)
+
+
+def test_garbled_netlist_fails():
+    with pytest.raises(stress.NetlistError):
+        stress.parse_subcircuits(".subckt a x y\nxm1 x y 0 0 sky130_fd_pr__nfet_01v8\n")
+    with pytest.raises(stress.NetlistError):
+        stress.flatten_devices(*stress.parse_subcircuits("x1 a b sky130_fd_pr__nfet_05v0_nvt\n"))

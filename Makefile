@@ -1,7 +1,7 @@
 # wold-tx build
 
 PDK_ROOT ?= /opt/pdk
-XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+XSCHEMRC := xschem/xschemrc
 BUILD := build
 
 LEAVES := pa_core pa_core_bodytied bias detector comparator test_mux
@@ -9,18 +9,32 @@ NETLISTS := $(LEAVES:%=$(BUILD)/netlist/%.spice)
 
 .PHONY: all netlists rtl unit signoff test main clean
 
-all: netlists rtl
+all: netlists rtl $(BUILD)/stress_nodes.spice $(BUILD)/tx_top_windows.spice
 
 netlists: $(NETLISTS)
 
 # Netlist one xschem leaf as a subcircuit
 # xschem exits 1 with no netlist when HOME lacks .xschem, so the folder is made first.
-$(BUILD)/netlist/%.spice: xschem/%.sch
+$(BUILD)/netlist/%.spice: xschem/%.sch $(XSCHEMRC)
 	@mkdir -p $(@D) $(HOME)/.xschem
 	@echo "netlist $*"
-	@xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' \
+	@xschem -n -s -q -x --rcfile $(abspath $(XSCHEMRC)) --tcl 'set top_is_subckt 1; set undo_type memory' \
 	  -o $(abspath $(@D)) -N $(@F) $(abspath $<) >$(BUILD)/netlist/$*.log 2>&1
 	@test -s $@ || { cat $(BUILD)/netlist/$*.log; exit 1; }
+
+# List the nodes that the stress figure reads
+$(BUILD)/stress_nodes.spice: $(NETLISTS) $(wildcard spice/*.spice) measure/stress.py
+	@echo "list stress nodes"
+	@python3 -m measure.stress $(NETLISTS) $(wildcard spice/*.spice) > $@
+
+# Write the tester's windows from the nominal detector law
+# The small drive must show at least 10 dB of gain, the function drive at least
+# 8 dBm, each less the detector's 2 dB error.
+$(BUILD)/tx_top_windows.spice: measure/detector_law.py
+	@mkdir -p $(@D)
+	@echo "write tester windows"
+	@python3 -m measure.detector_law --windows window_low_small=-4 window_high_small=12 \
+	  window_low_compressed=6 > $@
 
 # Compile the sequencer for co-simulation
 rtl: $(BUILD)/rtl/test_sequencer.vvp

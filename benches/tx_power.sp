@@ -9,8 +9,8 @@ wold-tx stepped-drive power sweep
 .include $ROOT/spice/wold_tx.spice
 
 .param rf_frequency=2.44e9
-.param rf_first_dbm=-20 rf_last_dbm=8
-.param rf_cycles=20 rf_start=520n
+.param rf_first_dbm=-20 rf_last_dbm=2
+.param rf_cycles=20 rf_start=400n
 .param rf_step={rf_cycles/rf_frequency}
 .param rf_stop={rf_start + (rf_last_dbm - rf_first_dbm + 1)*rf_step}
 .csparam rf_stop={rf_stop}
@@ -62,11 +62,15 @@ vloss_probe loss_in loss_drain 0
 xloss loss_drain loss_out loss_vdd 0 match_out
 rloss_load loss_out 0 50
 
+* Save what the figures read
+.include $ROOT/build/stress_nodes.spice
+.save v(emf) v(rfout) i(vpa) v(loss_drain) v(loss_out) i(vloss_probe)
+
 .options num_threads=1 method=gear maxord=2
 .control
 set filetype=binary
 let step_max = 1 / (40 * 2.44e9)
 tran 1p $&rf_stop 0 $&step_max
-write tx_power.raw all
+write tx_power.raw
 .endc
 .end

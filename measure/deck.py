@@ -53,10 +53,16 @@ def _evaluate(expression, known):
 
 
 def parameters(text):
-    """Return the .param values of a deck, evaluated in order."""
+    """Return the top-level .param values of a deck, evaluated in order."""
     known = {}
+    depth = 0
     for line in text.splitlines():
-        if not line.lower().startswith(".param"):
+        keyword = line.split(maxsplit=1)[0].lower() if line.strip() else ""
+        if keyword == ".subckt":
+            depth += 1
+        elif keyword == ".ends":
+            depth -= 1
+        if depth or keyword != ".param":
             continue
         for name, value in re.findall(r"(\w+)\s*=\s*(\{[^}]*\}|\S+)", line[6:]):
             if value.startswith("{"):

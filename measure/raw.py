@@ -83,8 +83,8 @@ def read_raw(path):
 
 
 def vector(vectors, name):
-    """Return one vector, or fail with the names that the file holds."""
-    key = name.lower()
-    if key not in vectors:
-        raise RawError(f"no vector {name!r} in the raw file (it holds {len(vectors)} vectors)")
-    return vectors[key]
+    """Return one vector, by its name or as the voltage v(name)."""
+    for key in (name.lower(), f"v({name.lower()})"):
+        if key in vectors:
+            return vectors[key]
+    raise RawError(f"no vector {name!r} in the raw file (it holds {len(vectors)} vectors)")

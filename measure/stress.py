@@ -50,6 +50,8 @@ def parse_subcircuits(text):
     top = []
     current = None
     for line in _logical_lines(text):
+        # Fold quoted and braced expressions, which may hold spaces.
+        line = re.sub(r"'[^']*'|\{[^}]*\}", "0", line)
         fields = line.split()
         keyword = fields[0].lower()
         if keyword == ".subckt":
@@ -141,3 +143,41 @@ def _node(waveforms, node):
     if key not in waveforms:
         raise NetlistError(f"no waveform for node {node}")
     return np.asarray(waveforms[key], dtype=float)
+
+
+def save_lines(texts, top, instance):
+    """Return .save lines for every node that a rated device of `top` touches.
+
+    The instance is placed as the benches place it, with its ports on nodes of the
+    same names and VSS on ground.
+    """
+    subcircuits = {}
+    for text in texts:
+        found, _ = parse_subcircuits(text)
+        subcircuits.update(found)
+    if top not in subcircuits:
+        raise NetlistError(f"no subcircuit {top}")
+    ports = ["0" if port == "vss" else port for port in subcircuits[top][0]]
+    devices = flatten_devices(subcircuits, [(instance, ports, top)])
+    nodes = sorted({node for _, _, terminals in devices for node in terminals.values() if node != "0"})
+    lines = [f"* Nodes of the {len(devices)} rated devices, written by measure/stress.py"]
+    for start in range(0, len(nodes), 8):
+        lines.append(".save " + " ".join(f"v({node})" for node in nodes[start:start + 8]))
+    return lines
+
+
+def main():
+    """Write the .save lines of the macro's rated devices."""
+    import argparse
+
+    parser = argparse.ArgumentParser(description="List the nodes that the stress figure reads.")
+    parser.add_argument("files", nargs="+")
+    parser.add_argument("--top", default="wold_tx")
+    parser.add_argument("--instance", default="xdut")
+    arguments = parser.parse_args()
+    texts = [open(name).read() for name in arguments.files]
+    print("\n".join(save_lines(texts, arguments.top.lower(), arguments.instance.lower())))
+
+
+if __name__ == "__main__":
+    main()

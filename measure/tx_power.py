@@ -18,6 +18,14 @@ def node(vectors, name):
     raise raw.RawError(f"no waveform for node {name}")
 
 
+def current(vectors, source):
+    """Return a source's branch current under either of ngspice's names for it."""
+    for key in (f"i({source})", f"{source}#branch"):
+        if key in vectors:
+            return vectors[key]
+    raise raw.RawError(f"no current for source {source}")
+
+
 def node_waveforms(vectors):
     """Map bare node names to their waveforms."""
     table = {}
@@ -38,7 +46,7 @@ def sweep(vectors, values):
     emf = np.real(node(vectors, "emf"))
     output = np.real(node(vectors, "rfout"))
     supply_volts = np.real(node(vectors, "vdd_pa"))
-    supply_amps = -np.real(raw.vector(vectors, "vpa#branch"))
+    supply_amps = -np.real(current(vectors, "vpa"))
 
     # Measure the second half of every step
     available, delivered, supplied = [], [], []
@@ -58,8 +66,8 @@ def match_loss_db(vectors, values):
     frequency = values["rf_frequency"]
     begin = time[-1] - 10 / frequency
     voltage = rf.phasor(time, np.real(node(vectors, "loss_drain")), frequency, begin, 10)
-    current = rf.phasor(time, np.real(raw.vector(vectors, "vloss_probe#branch")), frequency, begin, 10)
-    entering = 0.5 * np.real(voltage * np.conj(current))
+    flow = rf.phasor(time, np.real(current(vectors, "vloss_probe")), frequency, begin, 10)
+    entering = 0.5 * np.real(voltage * np.conj(flow))
     leaving = rf.load_power(rf.phasor(time, np.real(node(vectors, "loss_out")), frequency, begin, 10), LOAD_OHMS)
     if entering <= 0 or leaving <= 0:
         raise ValueError("the output match gave no power to measure")

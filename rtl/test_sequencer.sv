@@ -85,10 +85,29 @@ module test_sequencer #(
   // Request bias while a test runs
   assign test_bias = enabled;
 
+  // Open every gate for a few cycles after a new selection
+  // The gap lets the mux's ATEST discharge act, so a low DET or REP is not held up
+  // by charge left on the pad from VG2.
+  localparam int GapCycles = 4;
+  logic [1:0] selected;
+  logic [$clog2(GapCycles + 1)-1:0] gap_count;
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      selected  <= '0;
+      gap_count <= '0;
+    end else if (!enabled || select_sync[1] != selected) begin
+      selected  <= select_sync[1];
+      gap_count <= GapCycles[$clog2(GapCycles + 1)-1:0];
+    end else if (gap_count != 0) begin
+      gap_count <= gap_count - 1'b1;
+    end
+  end
+
   // Decode the test mux select
   always_comb begin
     mux_sel = '0;
-    if (enabled) mux_sel[select_sync[1]] = 1'b1;
+    if (enabled && gap_count == 0) mux_sel[selected] = 1'b1;
   end
 
 endmodule

@@ -27,3 +27,8 @@ def test_unknown_name_fails():
 def test_garbled_number_fails():
     with pytest.raises(deck.DeckError):
         deck.spice_number("fast")
+
+
+def test_subcircuit_parameters_are_skipped():
+    text = ".subckt coil a b inductance=1n\n.param resistance={inductance*2}\n.ends coil\n.param top=3\n"
+    assert deck.parameters(text) == {"top": 3.0}

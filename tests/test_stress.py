@@ -7,7 +7,7 @@ from measure import stress
 
 NETLIST = """* stress case
 .subckt stage in out vdd vss
-xm1 mid in vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=2 nf=1
+xm1 mid in vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=2 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' 
 xm2 out bias mid body sky130_fd_pr__nfet_g5v0d10v5 l=0.5 w=4 nf=1
 + mult=1 m=1
 r1 body mid 4k

@@ -1,0 +1,181 @@
+"""Detector bench: one-point trim at 27 C and 2.5 V, then a drive sweep at the corner.
+
+Both runs share one ngspice session, so the process corner and the mismatch
+sample are the same. DET and REP are read through ATEST, as a tester would.
+"""
+
+import os
+import pathlib
+import subprocess
+import sys
+
+import numpy as np
+
+from measure import deck, detector_law, raw, rf
+
+FREQUENCY = 2.44e9
+DRIVES_DBM = list(range(-21, -8))
+SETTLE = 0.6e-6
+FIRST_STEP = 0.2e-6
+STEP = 0.12e-6
+TRIM_DBM = 4.0
+RANGE_DBM = (0.0, 8.0)
+
+
+def schedule():
+    """Return (start, end) of every drive step."""
+    edges = [SETTLE, SETTLE + FIRST_STEP]
+    for _ in DRIVES_DBM[1:]:
+        edges.append(edges[-1] + STEP)
+    return list(zip(edges[:-1], edges[1:]))
+
+
+def drive_source():
+    """Return a B-source line whose EMF steps through DRIVES_DBM."""
+    terms = []
+    for (start, end), dbm in zip(schedule(), DRIVES_DBM):
+        amplitude = np.sqrt(8 * 50 * 1e-3 * 10 ** (dbm / 10))
+        terms.append(f"+ + {amplitude:.6f} * (time >= {start:.6e}) * (time < {end:.6e})")
+    lines = ["bemf emf 0 v = sin(2 * pi * %g * (time - %.6e)) * (0" % (FREQUENCY, SETTLE)]
+    lines += terms
+    lines.append("+ )")
+    return "\n".join(lines)
+
+
+def write_deck(folder, root, header, netlist, corner):
+    """Write the two-run deck into the run folder."""
+    steps = schedule()
+    stop = steps[-1][1]
+    trim_stop = next(end for (start, end), dbm in zip(steps, DRIVES_DBM) if dbm >= -12)
+    step_max = 1 / (20 * FREQUENCY)
+    text = f"""wold-tx detector trim and sweep
+.include {header}
+.include {netlist}
+.include {root}/spice/coil.spice
+.include {root}/spice/match_in.spice
+.include {root}/spice/match_out.spice
+.include {root}/spice/wold_tx.spice
+
+.param vdd_run=2.5 vddd_run=1.8
+
+* Supplies
+vpa   VDD_PA 0 {{vdd_run}}
+vdda  VDDA   0 {{vdd_run}}
+vdddd VDDD   0 {{vddd_run}}
+vref  ref_supply 0 {{vdd_run}}
+bref  ref_supply IREF i = 20u * min(1, max(0, (v(ref_supply) - v(IREF)) / 0.05))
+
+* Logic pins through 100 ohm, bias on by PD
+rpd   0 PD 100
+rtest 0 TEST_EN 100
+rbias 0 TEST_BIAS 100
+vthh  VTH_HI 0 0.9
+vthl  VTH_LO 0 0.3
+
+* Select REP, leave a gap, then select DET, through kit buffers as the sequencer does
+vrep  rep_select 0 pwl(0 0 0.2u 0 0.201u {{vddd_run}} 0.5u {{vddd_run}} 0.501u 0)
+vdet  det_select 0 pwl(0 0 0.6u 0 0.601u {{vddd_run}})
+xrep  rep_select 0 0 VDDD VDDD SEL_REP sky130_fd_sc_hd__buf_2
+xdet  det_select 0 0 VDDD VDDD SEL_DET sky130_fd_sc_hd__buf_2
+xvg1  0 0 0 VDDD VDDD SEL_VG1 sky130_fd_sc_hd__buf_2
+xvg2  0 0 0 VDDD VDDD SEL_VG2 sky130_fd_sc_hd__buf_2
+
+* Comparator outputs into logic inputs
+xhigh CMP_HI 0 0 VDDD VDDD high_load sky130_fd_sc_hd__buf_2
+xlow  CMP_LO 0 0 VDDD VDDD low_load sky130_fd_sc_hd__buf_2
+
+* Drive from 50 ohm
+{drive_source()}
+rsource emf RFIN 50
+
+* Loads
+rload RFOUT 0 50
+ratest ATEST 0 1meg
+catest ATEST 0 10p
+
+xdut RFIN RFOUT VDD_PA VDDA VDDD 0 IREF PD 0 VTH_HI VTH_LO ATEST
++ TEST_BIAS SEL_DET SEL_REP SEL_VG1 SEL_VG2 CMP_HI CMP_LO wold_tx_analog
+
+.options num_threads=1 method=gear maxord=2
+.control
+set filetype=binary
+save atest rfout emf xdut.det xdut.rep
+
+* Trim at 27 C and 2.5 V
+option temp=27
+tran 10p {trim_stop:.6e} 0 {step_max:.6e}
+write trim.raw
+
+* Sweep at the corner
+alterparam vdd_run={corner['vdd']}
+alterparam vddd_run={corner['vddd']}
+option temp={corner['temp']}
+reset
+tran 10p {stop:.6e} 0 {step_max:.6e}
+write sweep.raw
+.endc
+.end
+"""
+    path = folder / "detector.sp"
+    path.write_text(text)
+    return path
+
+
+def readings(vectors, last_step):
+    """Return REP, and per step the true output in dBm and DET - REP from ATEST."""
+    time = np.real(raw.vector(vectors, "time"))
+    atest = np.real(raw.vector(vectors, "atest"))
+    output = np.real(raw.vector(vectors, "rfout"))
+    rep = rf.mean_value(time, atest, 0.48e-6, 0.5e-6)
+    true_dbm, difference = [], []
+    for start, end in schedule()[:last_step]:
+        amplitude = abs(rf.phasor(time, output, FREQUENCY, end - 20 / FREQUENCY, 20))
+        true_dbm.append(detector_law.dbm_of_amplitude(amplitude))
+        difference.append(rf.mean_value(time, atest, end - 10e-9, end) - rep)
+    return rep, np.array(true_dbm), np.array(difference)
+
+
+def main():
+    folder = deck.run_folder()
+    root = pathlib.Path.cwd()
+    corner = {
+        "vdd": float(os.environ["SIGNOFF_VDD"]),
+        "vddd": float(os.environ["SIGNOFF_VDDD"]),
+        "temp": float(os.environ["SIGNOFF_TEMP"]),
+    }
+    path = write_deck(folder, root, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], corner)
+    print(f"detector: simulating {path.name} at {os.environ.get('SIGNOFF_CORNER', '?')}", flush=True)
+    log = folder / "detector.log"
+    with open(log, "w") as handle:
+        result = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
+    if result.returncode != 0:
+        raise RuntimeError(f"ngspice failed, see {log}")
+
+    # Trim at the step nearest the trim power
+    trim_vectors = raw.read_raw(folder / "trim.raw")
+    steps_in_trim = sum(1 for start, end in schedule() if end <= np.real(trim_vectors["time"][-1]) + 1e-12)
+    _, trim_dbm, trim_difference = readings(trim_vectors, steps_in_trim)
+    index = int(np.argmin(np.abs(trim_dbm - TRIM_DBM)))
+    coupling = detector_law.trim(trim_difference[index], detector_law.amplitude_of_dbm(trim_dbm[index]))
+    print(f"trim: {trim_dbm[index]:.2f} dBm read as {1e3 * trim_difference[index]:.1f} mV, coupling {coupling:.4f}")
+
+    # Judge the sweep over the output range
+    rep, true_dbm, difference = readings(raw.read_raw(folder / "sweep.raw"), len(DRIVES_DBM))
+    errors = []
+    for actual, reading in zip(true_dbm, difference):
+        estimate = detector_law.reading_dbm(reading, coupling) if reading > 0 else float("-inf")
+        inside = RANGE_DBM[0] - 0.5 <= actual <= RANGE_DBM[1] + 0.5
+        print(f"step: output {actual:6.2f} dBm, DET-REP {1e3 * reading:7.1f} mV, read {estimate:6.2f} dBm{'' if inside else ', outside the range'}")
+        if inside:
+            errors.append(abs(estimate - actual))
+    if len(errors) < 4:
+        raise RuntimeError(f"only {len(errors)} drive steps landed in 0 to 8 dBm")
+    print(f"rep_v = {rep:.4f}")
+    print(f"det_max_v = {rep + float(np.max(difference)):.4f}")
+    print(f"coupling = {coupling:.4f}")
+    print(f"error_db = {max(errors):.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

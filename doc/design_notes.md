@@ -1,0 +1,47 @@
+# Design notes
+
+Each note records a design failure met while building wold-tx, with its cause and the fix that the design now carries.
+
+## Power stage
+
+**Input stability with a 2 kohm gate resistor.** With R_G at 2 kohm the Rollett K fell to 0.99 at tt and 0.76 at ff_cold near 4.8 GHz, and the whole-circuit runs rang at a few mV with no drive, which cut the time step to about 20 ps. R_G is now about 300 ohm (res_high_po W 2.85, L 1.4). K is at least 1.37 at every corner and crossing that was run, at a cost of about 3 dB of gain.
+
+**Output match tuned against the wrong ground.** The first tuning put the 10 pF supply bypass in series with the shunt coil, while an ideal source on VDD_PA shorts that bypass, so the drain was resonated for 0.34 pF instead of 0.44 pF. The coil was retuned with VDD_PA as the RF ground, to 3.87 nH.
+
+**M2 width limited by the model bins.** The kit's nfet_g5v0d10v5 has no bin above about 1010 um of total width for one instance, so 1200 um stopped ngspice with "could not find a valid modelname". M2 is 1000 um in 200 fingers.
+
+**False shunt from the kit's well diode.** sky130_fd_pr__model__parasitic__diode_pw2dn gives its series resistance without area scaling, about 4e-13 ohm for a 2500 um2 well, and ngspice then solves a false shunt of about 4 kohm on the anode. It pulled M2's body 0.4 V below X and aborted the ss_hot transient with "timestep too small". The junction is now the project's well_junction subcircuit, which keeps the kit's junction figures and leaves the series resistance out.
+
+**Replica ratio set by model bins.** ngspice picks the bin of nfet_01v8 from the total width, so M1 (W 220, nf 110) and the replica M1R (W 2, nf 1) fall in different bins, and the current ratio is about 120 instead of 110 at tt and up to 160 at ff_cold. The replica current was trimmed to 94 uA for I_Q near 11 mA at tt. The spread over corners is left to the I_Q figure of tx_idle.
+
+## Bias
+
+**Shared source switch.** One power-down switch for all NMOS mirror legs let the pulled-up PMOS leg drive 20 uA backwards into the sinks in power-down. Each leg now has its own switch.
+
+**Release pull-up fed from the mirror.** With IREF missing, the VG2 release node floated, so leakage could have released VG2 above an M1 that is off. A weak fixed pull-up that does not depend on IREF now holds it.
+
+**Enable surge.** In power-down IREF charges the cascode gates to VDDA, so at enable VG1 overshot to 1.08 V and I_Q reached 28 mA at ff_hot. The output-leg switches now close about 15 ns after the input leg.
+
+**Thin oxide on VDDD.** The first enable gate used nfet_01v8 and pfet_01v8 at L 0.15. It leaked 107 nA from VDDD at ff_hot, and VDDD reaches 1.95 V, above the 1.8 V rating of those devices. The gate is now thick oxide at L 0.5.
+
+**Slow VG2 with a large bypass.** A 20 pF VG2 bypass behind a 22 kohm divider settles in about 2 us, four times the bias budget. The divider is now four 15 kohm units with a 10 pF bypass, which settles within 0.5 us.
+
+**Kit sizes that stop ngspice.** nfet_g5v0d10v5 with a total width of 15 to 20 um at L 0.5 to 0.6 stops on a negative Pclm, and so do 5 um thick fingers at L 0.5. nfet_01v8 of 5 to 7 um at L 0.15 stops on a negative u0. These sizes are avoided.
+
+## Test path
+
+**Strong-inversion follower.** A W 10, L 1 follower lost about 0.3 V rectifying at 12 dBm and left 19 mV of DET - REP at 0 dBm. The followers are now W 60, L 0.5 in weak inversion, and the coupling ratio is 0.53.
+
+**Cross-coupled ratio below 1.** With the comparator's cross-coupled devices at 0.8 times the diode loads there was no hysteresis and a systematic offset of -3.8 mV. The ratio is now 1.05.
+
+**Narrow comparator loads.** W/L 1 loads had a Vgs of 1.14 V and pushed the input pair into triode at a common mode of 0.2 V at the hot corners. They are now W/L 3.
+
+**Delay near the trip point.** Close to the trip point the delay is set by node capacitance against about 1 uA of excess current. L 4 loads gave 160 ns. L 2 loads and a 4.5/0.5 second-stage device bring it to 89 ns at worst.
+
+**ATEST charge sharing.** The 10 pF pad at VG2's level lifted DET and REP when the mux switched to them, and they could then fall only at the 20 uA sink current, taking about 800 ns. The mux now discharges ATEST while all selects are low, and the sequencer opens every gate for four clock periods after a new selection.
+
+## Benches
+
+**Subcircuit parameters read as deck parameters.** The power-sweep post read the coil's local .param as a deck parameter and stopped on an unknown name. It now reads top-level parameters only.
+
+**Waveform files of half a gigabyte.** Saving every node of the power sweep wrote 558 MB a run. The bench now saves only the nodes that the figures read, listed from the netlists by the stress code.

@@ -10,14 +10,6 @@ LOAD_OHMS = 50.0
 SOURCE_OHMS = 50.0
 
 
-def node(vectors, name):
-    """Return a node voltage under either of ngspice's names for it."""
-    for key in (name.lower(), f"v({name.lower()})"):
-        if key in vectors:
-            return vectors[key]
-    raise raw.RawError(f"no waveform for node {name}")
-
-
 def current(vectors, source):
     """Return a source's branch current under either of ngspice's names for it."""
     for key in (f"i({source})", f"{source}#branch"):
@@ -43,9 +35,9 @@ def sweep(vectors, values):
     step = values["rf_step"]
     start = values["rf_start"]
     count = int(round(values["rf_last_dbm"] - values["rf_first_dbm"])) + 1
-    emf = np.real(node(vectors, "emf"))
-    output = np.real(node(vectors, "rfout"))
-    supply_volts = np.real(node(vectors, "vdd_pa"))
+    emf = np.real(raw.vector(vectors, "emf"))
+    output = np.real(raw.vector(vectors, "rfout"))
+    supply_volts = np.real(raw.vector(vectors, "vdd_pa"))
     supply_amps = -np.real(current(vectors, "vpa"))
 
     # Measure the second half of every step
@@ -65,10 +57,10 @@ def match_loss_db(vectors, values):
     time = np.real(raw.vector(vectors, "time"))
     frequency = values["rf_frequency"]
     begin = time[-1] - 10 / frequency
-    voltage = rf.phasor(time, np.real(node(vectors, "loss_drain")), frequency, begin, 10)
+    voltage = rf.phasor(time, np.real(raw.vector(vectors, "loss_drain")), frequency, begin, 10)
     flow = rf.phasor(time, np.real(current(vectors, "vloss_probe")), frequency, begin, 10)
     entering = 0.5 * np.real(voltage * np.conj(flow))
-    leaving = rf.load_power(rf.phasor(time, np.real(node(vectors, "loss_out")), frequency, begin, 10), LOAD_OHMS)
+    leaving = rf.load_power(rf.phasor(time, np.real(raw.vector(vectors, "loss_out")), frequency, begin, 10), LOAD_OHMS)
     if entering <= 0 or leaving <= 0:
         raise ValueError("the output match gave no power to measure")
     return float(10 * np.log10(entering / leaving))
@@ -98,7 +90,7 @@ def main():
     devices = stress.flatten_devices(*stress.parse_subcircuits(text))
     ratio, device, pair = stress.worst_stress(devices, node_waveforms(vectors), select=time <= last)
     print(f"most stressed: {device} across {pair}, {len(devices)} devices judged")
-    inner = np.real(node(vectors, "xdut.xanalog.xpa.x"))
+    inner = np.real(raw.vector(vectors, "xdut.xanalog.xpa.x"))
 
     print(f"gain_db = {gain:.4f}")
     print(f"op1db_dbm = {op1db:.4f}")

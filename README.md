@@ -1,0 +1,68 @@
+# wold-tx
+
+wold-tx is a 2.44 GHz class-AB cascode power-amplifier macro on SKY130 for the 802.15.4 and BLE transmitter of a sensor-node chip. It delivers at least 8 dBm at 1 dB compression into 50 ohm from a 2.5 V rail. The common-source device M1 is an nfet_01v8 and the common-gate device M2 is an nfet_g5v0d10v5 in its own p-well inside deep n-well. M2's body is tied to its source through a 4 kohm res_high_po self-biasing resistor, so Cdb and Cbs couple part of the drain swing onto the body and the body effect moves the threshold against the swing at the inter-cascode node (Ka-band CMOS Power Amplifier with Self-Biasing-Resistor, section II.B). That resistor is the only linearizer. A detector, two comparators, an analog test mux and a small sequencer let a production tester check the amplifier without an RF power meter.
+
+```
+                    VDDA, VDDD                       VDD_PA
+                        |                               |
+ IREF ------------->[bias]--VG1--R_G--+            [match_out]---+------------------> RFOUT
+ PD --------------->[    ]--VG2-------|--+              |         |
+ TEST_BIAS, TEST_EN>[    ]            |  |            drain       +-->[detector]--DET,REP--+-->[comparator x2]--CMP_HI,CMP_LO--+
+                                      |  |              |                                  |                                  |
+ RFIN --->[match_in]------------------+--[pa_core  M1 nfet_01v8 / M2 g5v0d10v5, R_SB]      +-->[test_mux]<--VG1,VG2--> ATEST   |
+                                                                                                                               |
+ TEST_EN, CLK, STROBE, RST_N, TSEL[1:0] -->[test_sequencer]<-------------------------------------------------------------------+
+                                              +--> TEST_BIAS, mux selects               +--> TEST_PASS, TEST_FAIL, TEST_DONE
+```
+
+## Results
+
+RESULTS_TABLE
+
+## Test mode
+
+The tester holds PD high and raises TEST_EN. The sequencer requests bias with TEST_BIAS and counts 32 CLK cycles (1.0 us) before it arms. The bias block forms its own enable as not PD, or TEST_BIAS and the raw TEST_EN pin, so a falling TEST_EN cuts the current even when CLK has stopped. With the bias on and no drive you read REP through ATEST (TSEL = 1) and set each window from REP and the detector law. You then strobe once at a small drive and once near compression, each with its own window. A sample outside VTH_LO < DET < VTH_HI sets TEST_FAIL, which stays set until TEST_EN falls. TEST_PASS is TEST_DONE without TEST_FAIL.
+
+| Rule | Value |
+|---|---|
+| STROBE high and low time | at least 3 CLK periods (94 ns at 32 MHz) |
+| Results valid after a rising STROBE edge | 5 CLK periods (156 ns). Wait this long and do not wait for TEST_DONE, which stays high from the first strobe. |
+| Gap after a new TSEL | all mux gates open for 4 CLK periods, so that ATEST discharges before the next input |
+| VTH_HI, VTH_LO range | 0.2 to 0.95 V |
+| Test resolution | the detector's error, so a part within about 2 dB of the OP1dB limit cannot be told apart |
+
+| TSEL | ATEST reads |
+|---|---|
+| 0 | DET |
+| 1 | REP |
+| 2 | VG1 |
+| 3 | VG2 |
+
+## Running it
+
+You need the machine's tools: ngspice 45, xschem, Icarus Verilog, the SKY130 kit under PDK_ROOT, Python 3 with NumPy and pytest, and `signoff`, the sign-off command installed on this machine. The project uses `signoff` as its sign-off tool and writes no check of its own for what it judges. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list in signoff/pending.
+
+Run the whole circuit at the typical corner, started by the sequencer, and print its figures:
+
+```
+make main
+```
+
+Run the tests, which build the netlists and the sequencer, test the measurement code and the sequencer, run `signoff run signoff/wold_tx.toml` whole and print signoff/pending:
+
+```
+make test
+```
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| xschem | Leaf schematics: pa_core, pa_core_bodytied, bias, detector, comparator, test_mux |
+| spice | Levels above the leaves: coil, match_in, match_out, well_junction, test_sequencer, wold_tx |
+| rtl | The test sequencer in SystemVerilog and its co-simulation wrapper |
+| benches | ngspice decks: tx_power, tx_sparam, tx_idle, tx_top |
+| measure | Measurement code that the benches call: compression, stability, stress, detector law |
+| tests | Tests of the measurement code and the sequencer's unit bench |
+| signoff | The sign-off configuration, the locked limits and the pending list |
+| doc | Design review table and design notes |

@@ -17,7 +17,28 @@ wold-tx is a 2.44 GHz class-AB cascode power-amplifier macro on SKY130 for the 8
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from the schematic, with estimated wire loads and no extracted layout, in the run `signoff run signoff/wold_tx.toml` of this revision at the five corners (tt, ss_hot, ss_cold, ff_cold, ff_hot). The worst corner is named. No figure comes from the model or from an extracted layout yet, and the rows that need them stand in signoff/pending.
+
+| Row | Limit | Worst figure | Where | Source |
+|---|---|---|---|---|
+| Small-signal gain (tx_power) | at least 10 dB | 13.3 dB | ss_cold | schematic |
+| Output 1 dB compression (tx_power) | at least 8 dBm | 8.41 dBm | ss_hot | schematic |
+| Output 1 dB compression, 8 mismatch samples | at least 8 dBm | 9.35 dBm | tt | schematic |
+| PAE at OP1dB (tx_power) | at least 15 % | 28.6 % | tt | schematic |
+| Voltage stress ratio (tx_power) | at most 1 | 0.856 | ss_cold | schematic |
+| Rollett K, 0.1 to 10 GHz (tx_sparam) | above 1 | 1.63 | ff_cold | schematic |
+| Largest delta, 0.1 to 10 GHz (tx_sparam) | below 1 | 0.999 | ff_cold | schematic |
+| S11, 2.40 to 2.48 GHz (stretch) | at most -10 dB | -12.6 dB | ss_cold | schematic |
+| Quiescent power (tx_idle) | at most 55 mW | 26.1 mW | tt | schematic |
+| Power-down current (tx_idle) | at most 1 uA | 0.124 uA | ss_hot | schematic |
+| Detector error, 0 to 8 dBm (detector) | at most 2 dB | 0.57 dB | ss_hot | schematic |
+| Detector error, 8 mismatch samples | at most 2 dB | 0.24 dB | tt | schematic |
+| Output at -6 dBm drive, whole circuit (tx_top) | at least 4 dBm | 9.06 dBm | ss_hot | schematic |
+| Self-test latches pass with drive, fail without (tx_top) | 1 | 1 | every corner | schematic |
+| IMD3, model, and agreement with the transistors | -30 dBc, 0.5 dB | not built | | model |
+| Logic bench, reset test, flow slack and routing | 0 failures, 0 ns | not built | | |
+
+The delta row is met with little margin, because the high-pass matches bring delta close to 1 near 0.1 GHz. The match_out loss that tx_power prints is 0.78 dB at tt against a 0.6 dB budget, because the drain capacitance is 0.44 pF rather than the 0.25 pF that the budget assumed.
 
 ## Test mode
 

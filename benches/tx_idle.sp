@@ -8,9 +8,11 @@ wold-tx idle and power-down currents
 .include $ROOT/spice/match_out.spice
 .include $ROOT/spice/test_sequencer.spice
 .include $ROOT/spice/wold_tx.spice
+.include $ROOT/benches/package.spice
 
 * Supplies
-vpa   VDD_PA 0 {vdd}
+vpa   board_pa 0 {vdd}
+xpackage board_pa VDD_PA VSS VSS_PA package
 vdda  VDDA   0 {vdd}
 vdddd VDDD   0 pwl(0 {vddd} 3.2u {vddd} 3.21u 0)
 vref  ref_supply 0 {vdd}
@@ -47,13 +49,13 @@ rpass TEST_PASS 0 1meg
 rfail TEST_FAIL 0 1meg
 rdone TEST_DONE 0 1meg
 
-xdut RFIN RFOUT VDD_PA VDDA VDDD 0 IREF PD TEST_EN CLK RST_N STROBE TSEL0 TSEL1
+xdut RFIN RFOUT VDD_PA VDDA VDDD VSS VSS_PA IREF PD TEST_EN CLK RST_N STROBE TSEL0 TSEL1
 + VTH_HI VTH_LO ATEST TEST_PASS TEST_FAIL TEST_DONE wold_tx
 
 .options num_threads=1
 .control
 tran 1n 3.7u 0 2n
-let supply_power = -v(vdd_pa) * i(vpa) - v(vdda) * i(vdda) - v(ref_supply) * i(vref) - v(vddd) * i(vdddd)
+let supply_power = -v(board_pa) * i(vpa) - v(vdda) * i(vdda) - v(ref_supply) * i(vref) - v(vddd) * i(vdddd)
 let supply_current = abs(i(vpa)) + abs(i(vdda)) + abs(i(vref)) + abs(i(vdddd))
 let pa_current = -i(vpa)
 

@@ -7,6 +7,7 @@ wold-tx stepped-drive power sweep
 .include $ROOT/spice/match_out.spice
 .include $ROOT/spice/test_sequencer.spice
 .include $ROOT/spice/wold_tx.spice
+.include $ROOT/benches/package.spice
 
 .param rf_frequency=2.44e9
 .param rf_first_dbm=-20 rf_last_dbm=2
@@ -16,7 +17,8 @@ wold-tx stepped-drive power sweep
 .csparam rf_stop={rf_stop}
 
 * Supplies
-vpa   VDD_PA 0 {vdd}
+vpa   board_pa 0 {vdd}
+xpackage board_pa VDD_PA VSS VSS_PA package
 vdda  VDDA   0 {vdd}
 vdddd VDDD   0 {vddd}
 
@@ -51,7 +53,7 @@ rpass TEST_PASS 0 1meg
 rfail TEST_FAIL 0 1meg
 rdone TEST_DONE 0 1meg
 
-xdut RFIN RFOUT VDD_PA VDDA VDDD 0 IREF PD TEST_EN CLK RST_N STROBE TSEL0 TSEL1
+xdut RFIN RFOUT VDD_PA VDDA VDDD VSS VSS_PA IREF PD TEST_EN CLK RST_N STROBE TSEL0 TSEL1
 + VTH_HI VTH_LO ATEST TEST_PASS TEST_FAIL TEST_DONE wold_tx
 
 * Output match alone, for its loss
@@ -64,7 +66,7 @@ rloss_load loss_out 0 50
 
 * Save what the figures read
 .include $ROOT/build/stress_nodes.spice
-.save v(emf) v(rfout) i(vpa) v(loss_drain) v(loss_out) i(vloss_probe)
+.save v(emf) v(rfout) v(board_pa) i(vpa) v(loss_drain) v(loss_out) i(vloss_probe)
 
 .options num_threads=1 method=gear maxord=2
 .control

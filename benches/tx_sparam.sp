@@ -7,9 +7,11 @@ wold-tx S-parameters with the real bias
 .include $ROOT/spice/match_out.spice
 .include $ROOT/spice/test_sequencer.spice
 .include $ROOT/spice/wold_tx.spice
+.include $ROOT/benches/package.spice
 
 * Supplies
-vpa   VDD_PA 0 {vdd}
+vpa   board_pa 0 {vdd}
+xpackage board_pa VDD_PA VSS VSS_PA package
 vdda  VDDA   0 {vdd}
 vdddd VDDD   0 {vddd}
 vref  ref_supply 0 {vdd}
@@ -35,7 +37,7 @@ rpass TEST_PASS 0 1meg
 rfail TEST_FAIL 0 1meg
 rdone TEST_DONE 0 1meg
 
-xdut RFIN RFOUT VDD_PA VDDA VDDD 0 IREF PD TEST_EN CLK RST_N STROBE TSEL0 TSEL1
+xdut RFIN RFOUT VDD_PA VDDA VDDD VSS VSS_PA IREF PD TEST_EN CLK RST_N STROBE TSEL0 TSEL1
 + VTH_HI VTH_LO ATEST TEST_PASS TEST_FAIL TEST_DONE wold_tx
 
 .options num_threads=1

@@ -8,6 +8,7 @@ wold-tx whole circuit started by the sequencer
 .include $ROOT/spice/match_out.spice
 .include $ROOT/spice/test_sequencer.spice
 .include $ROOT/spice/wold_tx.spice
+.include $ROOT/benches/package.spice
 .include $ROOT/build/tx_top_windows.spice
 
 .param rf_frequency=2.44e9
@@ -18,7 +19,8 @@ wold-tx whole circuit started by the sequencer
 .param valid_time=160n
 
 * Supplies
-vpa   VDD_PA 0 {vdd}
+vpa   board_pa 0 {vdd}
+xpackage board_pa VDD_PA VSS VSS_PA package
 vdda  VDDA   0 {vdd}
 vdddd VDDD   0 {vddd}
 vref  ref_supply 0 {vdd}
@@ -73,7 +75,7 @@ cpass TEST_PASS 0 1p
 cfail TEST_FAIL 0 1p
 cdone TEST_DONE 0 1p
 
-xdut RFIN RFOUT VDD_PA VDDA VDDD 0 IREF PD TEST_EN CLK RST_N STROBE TSEL0 TSEL1
+xdut RFIN RFOUT VDD_PA VDDA VDDD VSS VSS_PA IREF PD TEST_EN CLK RST_N STROBE TSEL0 TSEL1
 + VTH_HI VTH_LO ATEST TEST_PASS TEST_FAIL TEST_DONE wold_tx
 
 .save v(rfout) v(emf) v(atest) v(held) v(vth_hi) v(vth_lo) v(test_pass) v(test_fail) v(test_done)

@@ -55,11 +55,13 @@ def write_deck(folder, root, header, netlist, corner):
 .include {root}/spice/match_in.spice
 .include {root}/spice/match_out.spice
 .include {root}/spice/wold_tx.spice
+.include {root}/benches/package.spice
 
 .param vdd_run=2.5 vddd_run=1.8
 
 * Supplies
-vpa   VDD_PA 0 {{vdd_run}}
+vpa   board_pa 0 {{vdd_run}}
+xpackage board_pa VDD_PA VSS VSS_PA package
 vdda  VDDA   0 {{vdd_run}}
 vdddd VDDD   0 {{vddd_run}}
 vref  ref_supply 0 {{vdd_run}}
@@ -93,7 +95,7 @@ rload RFOUT 0 50
 ratest ATEST 0 1meg
 catest ATEST 0 10p
 
-xdut RFIN RFOUT VDD_PA VDDA VDDD 0 IREF PD 0 VTH_HI VTH_LO ATEST
+xdut RFIN RFOUT VDD_PA VDDA VDDD VSS VSS_PA IREF PD 0 VTH_HI VTH_LO ATEST
 + TEST_BIAS SEL_DET SEL_REP SEL_VG1 SEL_VG2 CMP_HI CMP_LO wold_tx_analog
 
 .options num_threads=1 method=gear maxord=2

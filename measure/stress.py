@@ -149,7 +149,7 @@ def save_lines(texts, top, instance):
     """Return .save lines for every node that a rated device of `top` touches.
 
     The instance is placed as the benches place it, with its ports on nodes of the
-    same names and VSS on ground.
+    same names.
     """
     subcircuits = {}
     for text in texts:
@@ -157,8 +157,7 @@ def save_lines(texts, top, instance):
         subcircuits.update(found)
     if top not in subcircuits:
         raise NetlistError(f"no subcircuit {top}")
-    ports = ["0" if port == "vss" else port for port in subcircuits[top][0]]
-    devices = flatten_devices(subcircuits, [(instance, ports, top)])
+    devices = flatten_devices(subcircuits, [(instance, subcircuits[top][0], top)])
     nodes = sorted({node for _, _, terminals in devices for node in terminals.values() if node != "0"})
     lines = [f"* Nodes of the {len(devices)} rated devices, written by measure/stress.py"]
     for start in range(0, len(nodes), 8):

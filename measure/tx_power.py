@@ -37,7 +37,7 @@ def sweep(vectors, values):
     count = int(round(values["rf_last_dbm"] - values["rf_first_dbm"])) + 1
     emf = np.real(raw.vector(vectors, "emf"))
     output = np.real(raw.vector(vectors, "rfout"))
-    supply_volts = np.real(raw.vector(vectors, "vdd_pa"))
+    supply_volts = np.real(raw.vector(vectors, "board_pa"))
     supply_amps = -np.real(current(vectors, "vpa"))
 
     # Measure the second half of every step

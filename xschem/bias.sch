@@ -10,7 +10,6 @@ C {ipin.sym} -400 40 0 0 {name=p2 lab=PD}
 C {ipin.sym} -400 80 0 0 {name=p3 lab=TEST_BIAS}
 C {ipin.sym} -400 120 0 0 {name=p4 lab=TEST_EN}
 C {opin.sym} -400 160 0 0 {name=p5 lab=VG1}
-C {opin.sym} -400 200 0 0 {name=p6 lab=GATE}
 C {opin.sym} -400 240 0 0 {name=p7 lab=VG2}
 C {iopin.sym} -400 280 0 0 {name=p8 lab=SINK_DET}
 C {iopin.sym} -400 320 0 0 {name=p9 lab=SINK_REP}
@@ -318,37 +317,17 @@ C {lab_pin.sym} 2320 -300 0 0 {name=l192 sig_type=std_logic lab=ENABLE}
 C {lab_pin.sym} 2360 -330 0 0 {name=l193 sig_type=std_logic lab=VDDA}
 C {lab_pin.sym} 2360 -300 0 0 {name=l194 sig_type=std_logic lab=VDDA}
 T {holds PMOS mirror off} 2380 -260 0 0 0.2 0.2 {}
-T {Replica M1R and gate network} -200 -120 0 0 0.4 0.4 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M1R W=2 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 -30 0 0 {name=l195 sig_type=std_logic lab=VG1}
-C {lab_pin.sym} -20 0 0 0 {name=l196 sig_type=std_logic lab=VG1}
-C {lab_pin.sym} 20 30 0 0 {name=l197 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 20 0 0 0 {name=l198 sig_type=std_logic lab=VSS}
-T {one finger of M1} 40 40 0 0 0.2 0.2 {}
+T {VG1 pull-down} -200 -120 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 260 0 0 0 {name=M_VG1_OFF W=1.0 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 280 -30 0 0 {name=l199 sig_type=std_logic lab=VG1}
 C {lab_pin.sym} 240 0 0 0 {name=l200 sig_type=std_logic lab=DISABLE}
 C {lab_pin.sym} 280 30 0 0 {name=l201 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 280 0 0 0 {name=l202 sig_type=std_logic lab=VSS}
 T {pulls VG1 down in power-down} 300 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 520 0 0 0 {name=C_VG1 W=50.0 L=50.0 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {lab_pin.sym} 520 -30 0 0 {name=l203 sig_type=std_logic lab=VG1}
-C {lab_pin.sym} 520 30 0 0 {name=l204 sig_type=std_logic lab=VSS}
-T {RF ground for the bias node, about 5 pF} 560 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 780 0 0 0 {name=R_G W=2.85 L=1.4 mult=1 model=res_high_po spiceprefix=X}
-C {lab_pin.sym} 780 -30 0 0 {name=l205 sig_type=std_logic lab=VG1}
-C {lab_pin.sym} 780 30 0 0 {name=l206 sig_type=std_logic lab=GATE}
-C {lab_pin.sym} 760 0 0 0 {name=l207 sig_type=std_logic lab=VSS}
-T {R_G about 300 ohm, more makes K fall below 1 near 4.8 GHz} 820 40 0 0 0.2 0.2 {}
 C {capa.sym} 1040 0 0 0 {name=C_WIRE_VG1 value=30f m=1}
 C {lab_pin.sym} 1040 -30 0 0 {name=l208 sig_type=std_logic lab=VG1}
 C {lab_pin.sym} 1040 30 0 0 {name=l209 sig_type=std_logic lab=VSS}
 T {estimated wire load} 1080 40 0 0 0.2 0.2 {}
-C {capa.sym} 1300 0 0 0 {name=C_WIRE_GATE value=20f m=1}
-C {lab_pin.sym} 1300 -30 0 0 {name=l210 sig_type=std_logic lab=GATE}
-C {lab_pin.sym} 1300 30 0 0 {name=l211 sig_type=std_logic lab=VSS}
-T {estimated wire load} 1340 40 0 0 0.2 0.2 {}
-T {VG2 release once VG1 is up} -200 280 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2080 400 0 0 {name=M_RELEASE_SENSE1 W=2 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2100 370 0 0 {name=l212 sig_type=std_logic lab=RELEASE_A}
 C {lab_pin.sym} 2060 400 0 0 {name=l213 sig_type=std_logic lab=VG1}
@@ -431,10 +410,6 @@ C {lab_pin.sym} 1020 800 0 0 {name=l262 sig_type=std_logic lab=HOLD}
 C {lab_pin.sym} 1060 830 0 0 {name=l263 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1060 800 0 0 {name=l264 sig_type=std_logic lab=VSS}
 T {pulls VG2 down until released} 1080 840 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1300 800 0 0 {name=C_VG2 W=70.7 L=70.7 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {lab_pin.sym} 1300 770 0 0 {name=l265 sig_type=std_logic lab=VG2}
-C {lab_pin.sym} 1300 830 0 0 {name=l266 sig_type=std_logic lab=VSS}
-T {VG2 bypass, about 10 pF, settles with the divider in 0.5 us} 1340 840 0 0 0.2 0.2 {}
 C {capa.sym} 1560 800 0 0 {name=C_WIRE_VG2 value=30f m=1}
 C {lab_pin.sym} 1560 770 0 0 {name=l267 sig_type=std_logic lab=VG2}
 C {lab_pin.sym} 1560 830 0 0 {name=l268 sig_type=std_logic lab=VSS}

@@ -4,12 +4,27 @@ PDK_ROOT ?= /opt/pdk
 XSCHEMRC := xschem/xschemrc
 BUILD := build
 
+# Python environment of the measurement code
+# A Debian-managed python3 refuses pip, so NumPy and pytest live in a venv, and
+# its bin folder leads PATH so that the benches' post scripts find them too.
+VENV := $(BUILD)/venv
+export PATH := $(abspath $(VENV))/bin:$(PATH)
+
 LEAVES := pa_core pa_core_bodytied bias detector comparator test_mux
 NETLISTS := $(LEAVES:%=$(BUILD)/netlist/%.spice)
 
-.PHONY: all netlists rtl unit signoff test main clean
+.PHONY: all netlists rtl unit signoff test main clean venv
 
-all: netlists rtl $(BUILD)/stress_nodes.spice $(BUILD)/tx_top_windows.spice
+all: venv netlists rtl $(BUILD)/stress_nodes.spice $(BUILD)/tx_top_windows.spice
+
+# Make the venv once
+venv: $(VENV)/installed
+
+$(VENV)/installed:
+	@echo "make Python venv in $(VENV)"
+	@python3 -m venv $(VENV)
+	@$(VENV)/bin/python -m pip install --quiet --disable-pip-version-check numpy pytest
+	@touch $@
 
 netlists: $(NETLISTS)
 
@@ -45,7 +60,7 @@ $(BUILD)/rtl/test_sequencer.vvp: rtl/test_sequencer.sv rtl/test_sequencer_cosim.
 	@iverilog -g2012 -o $@ $^
 
 # Test the measurement code
-unit:
+unit: venv
 	python3 -m pytest -q tests
 
 # Run every sign-off check and show what is still open

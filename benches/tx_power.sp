@@ -1,6 +1,9 @@
 wold-tx stepped-drive power sweep
-* The bias starts from the PD edge, then the drive steps up from -20 dBm
-* available in 1 dB steps of whole RF cycles, so each step starts at a zero crossing.
+* The bias starts from the PD edge at 20 ns, so the stress figure judges the
+* start-up. The drive starts at 0.8 us, after the 0.5 us bias settling budget, and steps up
+* from -26 dBm available in 1 dB steps of whole RF cycles, so each step starts at a
+* zero crossing. The post checks that the lowest steps are flat and that VG2 and
+* the supply current hold across them.
 
 .include $ROOT/spice/coil.spice
 .include $ROOT/spice/match_in.spice
@@ -10,11 +13,12 @@ wold-tx stepped-drive power sweep
 .include $ROOT/benches/package.spice
 
 .param rf_frequency=2.44e9
-.param rf_first_dbm=-20 rf_last_dbm=2
-.param rf_cycles=20 rf_start=400n
+.param rf_first_dbm=-26 rf_last_dbm=3
+.param rf_cycles=20 rf_start=0.8u
 .param rf_step={rf_cycles/rf_frequency}
 .param rf_stop={rf_start + (rf_last_dbm - rf_first_dbm + 1)*rf_step}
-.csparam rf_stop={rf_stop}
+.param sim_stop={rf_stop + 2/rf_frequency}
+.csparam sim_stop={sim_stop}
 
 * Supplies
 vpa   board_pa 0 {vdd}
@@ -72,7 +76,7 @@ rloss_load loss_out 0 50
 .control
 set filetype=binary
 let step_max = 1 / (40 * 2.44e9)
-tran 1p $&rf_stop 0 $&step_max
+tran 1p $&sim_stop 0 $&step_max
 write tx_power.raw
 .endc
 .end

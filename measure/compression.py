@@ -2,6 +2,10 @@
 
 import numpy as np
 
+# Lowest steps that make the small-signal reference
+FLAT_STEPS = 4
+FLAT_TOLERANCE_DB = 0.1
+
 
 def small_signal_gain(available_dbm, output_dbm, steps=1):
     """Return the transducer gain of the lowest drive steps, in dB."""
@@ -14,15 +18,32 @@ def small_signal_gain(available_dbm, output_dbm, steps=1):
     return float(np.mean(output_dbm[:steps] - available_dbm[:steps]))
 
 
+def flat_reference(available_dbm, output_dbm, steps=FLAT_STEPS, tolerance_db=FLAT_TOLERANCE_DB):
+    """Return the mean gain of the lowest steps, which must agree within tolerance_db.
+
+    A sweep whose gain still moves over its first steps (a bias that is still
+    settling, or expansion) has no small-signal reference, so it raises.
+    """
+    available_dbm = np.asarray(available_dbm, dtype=float)
+    output_dbm = np.asarray(output_dbm, dtype=float)
+    if available_dbm.size <= steps:
+        raise ValueError(f"need more than {steps} drive steps for a flat reference")
+    gains = output_dbm[:steps] - available_dbm[:steps]
+    spread = float(np.max(gains) - np.min(gains))
+    if spread > tolerance_db:
+        raise ValueError(f"gain of the first {steps} steps spans {spread:.3f} dB, more than {tolerance_db} dB")
+    return small_signal_gain(available_dbm, output_dbm, steps)
+
+
 def compression_point(available_dbm, output_dbm, drop_db=1.0):
     """Return (output dBm, fractional step index) where the gain has fallen by drop_db.
 
-    The gain is referred to the small-signal gain of the first step and is
+    The gain is referred to the flat stretch of the lowest steps and is
     interpolated linearly between the two steps that bracket the drop.
     """
     available_dbm = np.asarray(available_dbm, dtype=float)
     output_dbm = np.asarray(output_dbm, dtype=float)
-    reference = small_signal_gain(available_dbm, output_dbm)
+    reference = flat_reference(available_dbm, output_dbm)
     shortfall = reference - (output_dbm - available_dbm) - drop_db
     beyond = np.nonzero(shortfall >= 0)[0]
     if beyond.size == 0 or beyond[0] == 0:
@@ -32,6 +53,17 @@ def compression_point(available_dbm, output_dbm, drop_db=1.0):
     fraction = -shortfall[lower] / (shortfall[upper] - shortfall[lower])
     output = output_dbm[lower] + fraction * (output_dbm[upper] - output_dbm[lower])
     return float(output), lower + fraction
+
+
+def drift(values, steps=FLAT_STEPS):
+    """Return the largest departure of the first steps' values from their mean, as a fraction."""
+    values = np.asarray(values, dtype=float)[:steps]
+    if values.size < steps:
+        raise ValueError(f"need {steps} steps to judge drift")
+    centre = float(np.mean(values))
+    if centre == 0:
+        raise ValueError("cannot judge drift around zero")
+    return float(np.max(np.abs(values - centre)) / abs(centre))
 
 
 def at_step(values, position):

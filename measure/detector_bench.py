@@ -14,12 +14,13 @@ import numpy as np
 from measure import deck, detector_law, raw, rf
 
 FREQUENCY = 2.44e9
-DRIVES_DBM = list(range(-21, -8))
+DRIVES_DBM = list(range(-17, -3))
 SETTLE = 0.6e-6
 FIRST_STEP = 0.2e-6
 STEP = 0.12e-6
 TRIM_DBM = 4.0
 RANGE_DBM = (0.0, 8.0)
+TOP_DBM = 8.5
 
 
 def schedule():
@@ -46,7 +47,7 @@ def write_deck(folder, root, header, netlist, corner):
     """Write the two-run deck into the run folder."""
     steps = schedule()
     stop = steps[-1][1]
-    trim_stop = next(end for (start, end), dbm in zip(steps, DRIVES_DBM) if dbm >= -12)
+    trim_stop = next(end for (start, end), dbm in zip(steps, DRIVES_DBM) if dbm >= -10)
     step_max = 1 / (20 * FREQUENCY)
     text = f"""wold-tx detector trim and sweep
 .include {header}
@@ -170,11 +171,16 @@ def main():
         print(f"step: output {actual:6.2f} dBm, DET-REP {1e3 * reading:7.1f} mV, read {estimate:6.2f} dBm{'' if inside else ', outside the range'}")
         if inside:
             errors.append(abs(estimate - actual))
-    if len(errors) < 4:
-        raise RuntimeError(f"only {len(errors)} drive steps landed in 0 to 8 dBm")
+    if true_dbm.max() < TOP_DBM:
+        raise RuntimeError(f"the drive reached only {true_dbm.max():.2f} dBm of output, short of {TOP_DBM} dBm")
+    judged = [actual for actual in true_dbm if RANGE_DBM[0] - 0.5 <= actual <= RANGE_DBM[1] + 0.5]
+    if not judged or min(judged) > RANGE_DBM[0] + 0.5 or max(judged) < RANGE_DBM[1] - 0.5:
+        raise RuntimeError(f"the judged steps do not reach both {RANGE_DBM[0]:g} and {RANGE_DBM[1]:g} dBm")
     print(f"rep_v = {rep:.4f}")
     print(f"det_max_v = {rep + float(np.max(difference)):.4f}")
     print(f"coupling = {coupling:.4f}")
+    print(f"judged_low_dbm = {min(judged):.4f}")
+    print(f"judged_high_dbm = {max(judged):.4f}")
     print(f"error_db = {max(errors):.4f}")
     return 0
 

@@ -8,6 +8,7 @@ from measure import compression, deck, raw, rf, stress
 
 LOAD_OHMS = 50.0
 SOURCE_OHMS = 50.0
+SETTLED_DRIFT = 0.01
 
 
 def current(vectors, source):
@@ -28,7 +29,10 @@ def node_waveforms(vectors):
 
 
 def sweep(vectors, values):
-    """Return per-step available power, output power and supply power in watts."""
+    """Return per-step available power, output power, supply power and VG2.
+
+    Powers are in watts and VG2 in volts, each averaged over the step's second half.
+    """
     time = np.real(raw.vector(vectors, "time"))
     frequency = values["rf_frequency"]
     cycles = int(round(values["rf_cycles"]))
@@ -39,9 +43,10 @@ def sweep(vectors, values):
     output = np.real(raw.vector(vectors, "rfout"))
     supply_volts = np.real(raw.vector(vectors, "board_pa"))
     supply_amps = -np.real(current(vectors, "vpa"))
+    gate = np.real(raw.vector(vectors, "xdut.xanalog.vg2"))
 
     # Measure the second half of every step
-    available, delivered, supplied = [], [], []
+    available, delivered, supplied, cascode_gate = [], [], [], []
     for k in range(count):
         end = start + (k + 1) * step
         begin = end - (cycles // 2) / frequency
@@ -49,7 +54,8 @@ def sweep(vectors, values):
         available.append(abs(source) ** 2 / (8 * SOURCE_OHMS))
         delivered.append(rf.load_power(rf.phasor(time, output, frequency, begin, cycles // 2), LOAD_OHMS))
         supplied.append(rf.mean_value(time, supply_volts * supply_amps, begin, end))
-    return np.array(available), np.array(delivered), np.array(supplied)
+        cascode_gate.append(rf.mean_value(time, gate, begin, end))
+    return np.array(available), np.array(delivered), np.array(supplied), np.array(cascode_gate)
 
 
 def match_loss_db(vectors, values):
@@ -74,13 +80,20 @@ def main():
     vectors = raw.read_raw(folder / "tx_power.raw")
 
     # Gain, compression and efficiency
-    available, delivered, supplied = sweep(vectors, values)
+    available, delivered, supplied, cascode_gate = sweep(vectors, values)
     available_dbm = rf.power_dbm(available)
     output_dbm = rf.power_dbm(delivered)
     efficiency = compression.power_added_efficiency(delivered, available, supplied)
     for pin, pout, pae in zip(available_dbm, output_dbm, efficiency):
         print(f"step: available {pin:7.2f} dBm, output {pout:7.2f} dBm, gain {pout - pin:6.2f} dB, PAE {pae:5.1f} %")
-    gain = compression.small_signal_gain(available_dbm, output_dbm)
+
+    # Check that the bias held across the reference steps
+    gate_drift = compression.drift(cascode_gate)
+    supply_drift = compression.drift(supplied)
+    print(f"reference steps: VG2 drifts {100 * gate_drift:.3f} %, supply power {100 * supply_drift:.3f} %")
+    if max(gate_drift, supply_drift) > SETTLED_DRIFT:
+        raise ValueError(f"the bias moved by more than {100 * SETTLED_DRIFT:.0f} % across the reference steps")
+    gain = compression.flat_reference(available_dbm, output_dbm)
     op1db, position = compression.compression_point(available_dbm, output_dbm)
     pae = compression.at_step(efficiency, position)
 
@@ -98,6 +111,9 @@ def main():
     print(f"stress_ratio = {ratio:.4f}")
     print(f"match_out_loss_db = {match_loss_db(vectors, values):.4f}")
     print(f"vx_peak_v = {float(np.max(inner[time <= last])):.4f}")
+    print(f"iq_ma = {1e3 * supplied[0] / values['vdd']:.4f}")
+    print(f"vg2_drift_pct = {100 * gate_drift:.4f}")
+    print(f"supply_drift_pct = {100 * supply_drift:.4f}")
     return 0
 
 

@@ -2,8 +2,8 @@
 * wold_tx_analog holds every analog block, and wold_tx adds the sequencer.
 * Estimated wire loads (c_wire_*) stand for the routes between blocks until the
 * macro is drawn. They are plain capacitors because they model metal, not devices.
-* VSS_PA is the power stage's own ground, for M1's source, the bypasses of the core
-* and the output match, on bond wires apart from VSS. route_vg2 is the inductance
+* VSS_PA is the power stage's own ground, for M1's source, its replica and the
+* snubber, on bond wires apart from VSS. route_vg2 is the inductance
 * of the VG2 route from bias to pa_core, which capacitance-only extraction misses.
 
 .subckt wold_tx_analog RFIN RFOUT VDD_PA VDDA VDDD VSS VSS_PA IREF PD TEST_EN VTH_HI VTH_LO ATEST
@@ -11,8 +11,8 @@
 
 * Power stage
 xmatch_in  RFIN GATE VSS match_in
-xpa        GATE DRAIN VG1 VG2_CORE VDD_PA VSS_PA pa_core
-xmatch_out DRAIN RFOUT VDD_PA VSS_PA match_out
+xpa        GATE DRAIN VG1 VG2_CORE VDD_PA VSS VSS_PA pa_core
+xmatch_out DRAIN RFOUT VDD_PA VSS match_out
 l_route_vg2 VG2 VG2_CORE {route_vg2}
 
 * Bias

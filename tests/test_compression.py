@@ -33,6 +33,31 @@ def test_compression_scales_with_limit():
     assert high - low == pytest.approx(3.0, abs=0.2)
 
 
+def test_rising_gain_fails():
+    # A bias still settling makes the first steps gain 0.3 dB each.
+    available, output = clipped_sweep(12.0, 10.0)
+    output = output + np.where(np.arange(available.size) < 6, 0.3 * np.arange(available.size) - 1.8, 0.0)
+    with pytest.raises(ValueError, match="spans"):
+        compression.compression_point(available, output)
+
+
+def test_flat_reference_order_does_not_matter():
+    available = np.arange(-26.0, -20.0, 1.0)
+    for steps in ([12.0, 12.05, 12.2, 12.0], [12.2, 12.0, 12.05, 12.0]):
+        output = available + np.concatenate([steps, [12.0, 12.0]])
+        with pytest.raises(ValueError):
+            compression.flat_reference(available, output)
+    output = available + np.array([12.0, 12.05, 12.08, 12.02, 11.0, 10.0])
+    assert compression.flat_reference(available, output) == pytest.approx(12.0375)
+
+
+def test_drift_known_answer():
+    assert compression.drift([1.0, 1.0, 1.02, 0.98]) == pytest.approx(0.02)
+    assert compression.drift([0.98, 1.02, 1.0, 1.0, 5.0]) == pytest.approx(0.02)
+    with pytest.raises(ValueError):
+        compression.drift([1.0, 1.0])
+
+
 def test_no_compression_fails():
     available = np.arange(-20.0, 0.0, 1.0)
     with pytest.raises(ValueError):

@@ -251,61 +251,61 @@ C {lab_pin.sym} 240 -160 0 0 {name=l148 sig_type=std_logic lab=PC}
 C {lab_pin.sym} 280 -190 0 0 {name=l149 sig_type=std_logic lab=PA_IN}
 C {lab_pin.sym} 280 -160 0 0 {name=l150 sig_type=std_logic lab=VDDA}
 T {input cascode, same width} 300 -120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 520 -300 0 0 {name=M_P_REPLICA1 W=10.0 L=1.0 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 520 -300 0 0 {name=M_P_REPLICA1 W=19.5 L=1.0 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 540 -270 0 0 {name=l151 sig_type=std_logic lab=PA_REPLICA}
 C {lab_pin.sym} 500 -300 0 0 {name=l152 sig_type=std_logic lab=PB}
 C {lab_pin.sym} 540 -330 0 0 {name=l153 sig_type=std_logic lab=VDDA}
 C {lab_pin.sym} 540 -300 0 0 {name=l154 sig_type=std_logic lab=VDDA}
 T {replica leg unit} 560 -260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 520 -160 0 0 {name=M_PC_REPLICA1 W=10.0 L=0.5 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 520 -160 0 0 {name=M_PC_REPLICA1 W=19.5 L=0.5 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 540 -130 0 0 {name=l155 sig_type=std_logic lab=VG1}
 C {lab_pin.sym} 500 -160 0 0 {name=l156 sig_type=std_logic lab=PC}
 C {lab_pin.sym} 540 -190 0 0 {name=l157 sig_type=std_logic lab=PA_REPLICA}
 C {lab_pin.sym} 540 -160 0 0 {name=l158 sig_type=std_logic lab=VDDA}
 T {replica leg cascode} 560 -120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 780 -300 0 0 {name=M_P_REPLICA2 W=10.0 L=1.0 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 780 -300 0 0 {name=M_P_REPLICA2 W=19.5 L=1.0 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 800 -270 0 0 {name=l159 sig_type=std_logic lab=PA_REPLICA}
 C {lab_pin.sym} 760 -300 0 0 {name=l160 sig_type=std_logic lab=PB}
 C {lab_pin.sym} 800 -330 0 0 {name=l161 sig_type=std_logic lab=VDDA}
 C {lab_pin.sym} 800 -300 0 0 {name=l162 sig_type=std_logic lab=VDDA}
 T {replica leg unit} 820 -260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 780 -160 0 0 {name=M_PC_REPLICA2 W=10.0 L=0.5 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 780 -160 0 0 {name=M_PC_REPLICA2 W=19.5 L=0.5 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 800 -130 0 0 {name=l163 sig_type=std_logic lab=VG1}
 C {lab_pin.sym} 760 -160 0 0 {name=l164 sig_type=std_logic lab=PC}
 C {lab_pin.sym} 800 -190 0 0 {name=l165 sig_type=std_logic lab=PA_REPLICA}
 C {lab_pin.sym} 800 -160 0 0 {name=l166 sig_type=std_logic lab=VDDA}
 T {replica leg cascode} 820 -120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1040 -300 0 0 {name=M_P_REPLICA3 W=10.0 L=1.0 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1040 -300 0 0 {name=M_P_REPLICA3 W=19.5 L=1.0 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1060 -270 0 0 {name=l167 sig_type=std_logic lab=PA_REPLICA}
 C {lab_pin.sym} 1020 -300 0 0 {name=l168 sig_type=std_logic lab=PB}
 C {lab_pin.sym} 1060 -330 0 0 {name=l169 sig_type=std_logic lab=VDDA}
 C {lab_pin.sym} 1060 -300 0 0 {name=l170 sig_type=std_logic lab=VDDA}
 T {replica leg unit} 1080 -260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1040 -160 0 0 {name=M_PC_REPLICA3 W=10.0 L=0.5 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1040 -160 0 0 {name=M_PC_REPLICA3 W=19.5 L=0.5 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1060 -130 0 0 {name=l171 sig_type=std_logic lab=VG1}
 C {lab_pin.sym} 1020 -160 0 0 {name=l172 sig_type=std_logic lab=PC}
 C {lab_pin.sym} 1060 -190 0 0 {name=l173 sig_type=std_logic lab=PA_REPLICA}
 C {lab_pin.sym} 1060 -160 0 0 {name=l174 sig_type=std_logic lab=VDDA}
 T {replica leg cascode} 1080 -120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1300 -300 0 0 {name=M_P_REPLICA4 W=10.0 L=1.0 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1300 -300 0 0 {name=M_P_REPLICA4 W=19.5 L=1.0 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1320 -270 0 0 {name=l175 sig_type=std_logic lab=PA_REPLICA}
 C {lab_pin.sym} 1280 -300 0 0 {name=l176 sig_type=std_logic lab=PB}
 C {lab_pin.sym} 1320 -330 0 0 {name=l177 sig_type=std_logic lab=VDDA}
 C {lab_pin.sym} 1320 -300 0 0 {name=l178 sig_type=std_logic lab=VDDA}
 T {replica leg unit} 1340 -260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1300 -160 0 0 {name=M_PC_REPLICA4 W=10.0 L=0.5 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1300 -160 0 0 {name=M_PC_REPLICA4 W=19.5 L=0.5 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1320 -130 0 0 {name=l179 sig_type=std_logic lab=VG1}
 C {lab_pin.sym} 1280 -160 0 0 {name=l180 sig_type=std_logic lab=PC}
 C {lab_pin.sym} 1320 -190 0 0 {name=l181 sig_type=std_logic lab=PA_REPLICA}
 C {lab_pin.sym} 1320 -160 0 0 {name=l182 sig_type=std_logic lab=VDDA}
 T {replica leg cascode} 1340 -120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1560 -300 0 0 {name=M_P_REPLICA5 W=10.0 L=1.0 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1560 -300 0 0 {name=M_P_REPLICA5 W=19.5 L=1.0 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1580 -270 0 0 {name=l183 sig_type=std_logic lab=PA_REPLICA}
 C {lab_pin.sym} 1540 -300 0 0 {name=l184 sig_type=std_logic lab=PB}
 C {lab_pin.sym} 1580 -330 0 0 {name=l185 sig_type=std_logic lab=VDDA}
 C {lab_pin.sym} 1580 -300 0 0 {name=l186 sig_type=std_logic lab=VDDA}
 T {replica leg unit} 1600 -260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1560 -160 0 0 {name=M_PC_REPLICA5 W=10.0 L=0.5 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1560 -160 0 0 {name=M_PC_REPLICA5 W=19.5 L=0.5 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1580 -130 0 0 {name=l187 sig_type=std_logic lab=VG1}
 C {lab_pin.sym} 1540 -160 0 0 {name=l188 sig_type=std_logic lab=PC}
 C {lab_pin.sym} 1580 -190 0 0 {name=l189 sig_type=std_logic lab=PA_REPLICA}
@@ -389,7 +389,7 @@ C {lab_pin.sym} -20 800 0 0 {name=l249 sig_type=std_logic lab=HOLD}
 C {lab_pin.sym} 20 770 0 0 {name=l250 sig_type=std_logic lab=VDD_PA}
 C {lab_pin.sym} 20 800 0 0 {name=l251 sig_type=std_logic lab=VDD_PA}
 T {divider switch, Ron about 2 % of R_top} 40 840 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 260 800 0 0 {name=R_TOP W=0.35 L=14.5 mult=1 model=res_high_po spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} 260 800 0 0 {name=R_TOP W=0.35 L=10.9 mult=1 model=res_high_po spiceprefix=X}
 C {lab_pin.sym} 260 770 0 0 {name=l252 sig_type=std_logic lab=DIVIDER_TOP}
 C {lab_pin.sym} 260 830 0 0 {name=l253 sig_type=std_logic lab=VG2}
 C {lab_pin.sym} 240 800 0 0 {name=l254 sig_type=std_logic lab=VSS}

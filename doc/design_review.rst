@@ -1,7 +1,10 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reading it against the specification and the locked limits, working concrete cases through it by hand. This table keeps each failing case that held, its severity, the fix that the design carries, and the test or run that covers it. A run that is listed as waiting does not exist yet, and signoff/pending names it.
+The plan was reviewed before any design work by reading it against the specification and the locked limits, working concrete cases through it by hand. These tables keep each failing case that held, its severity, the fix that the design carries, and the test or run that covers it. A run that is listed as waiting does not exist yet, and signoff/pending names it.
+
+Review of the plan
+------------------
 
 .. list-table::
    :header-rows: 1
@@ -72,23 +75,93 @@ The plan was reviewed before any design work by reading it against the specifica
      - low
      - The budget states 32 mW at 12 mA.
      - ``quiescent`` row of tx_idle.
-   * - 13
+
+Review of the test mode
+-----------------------
+
+A second reading of the plan worked the tester's sequences and mode changes through the circuit. Its cases are numbered T1 to T4.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 26 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - T1
      - A tester that stops CLK during a test and then lowers TEST_EN leaves TEST_BIAS high, because the synchronised sequencer never sees the fall, so PD cannot cut the 12 mA of the power stage.
      - high
      - The bias block's own gate forms BIAS_ON = not PD, or (TEST_BIAS and the raw TEST_EN pin). The sequencer's flops reset asynchronously, so a reset needs no clock.
      - Case ``after_test_ua`` of tx_idle, within the ``powerdown`` row.
-   * - 14
+   * - T2
      - A good part near compression gives about 10.4 dBm at RFOUT, which drives DET above the highest allowed VTH_HI of 0.95 V, so the strobe near compression latches TEST_FAIL.
      - medium
      - The detector's coupling is scaled so that DET stays below 0.9 V up to about 12 dBm at every corner.
      - ``detector`` row, and the second strobe of tx_top near compression.
-   * - 15
+   * - T3
      - Gain, compression and PAE bind on extracted transistors, but a configuration of kind models signs them off on the schematic, where the inter-cascode capacitance of the layout is missing.
      - medium
      - pa_core and bias get a configuration of kind analog with DRC and LVS, and tx_power runs on their extracted netlists once they are drawn.
      - Layout of pa_core and bias. It waits.
-   * - 16
+   * - T4
      - TEST_DONE stays high from the first strobe, so a tester that waits for it after the second strobe reads TEST_PASS before the second sample has been taken.
      - medium
      - STROBE must stay high and low for at least three CLK periods, and the result is valid five CLK periods after each rising STROBE edge. The tester waits that time, not for TEST_DONE.
      - tx_top reads the results after the valid time of each strobe. The check in the logic bench waits with the model.
+
+Review of the first landing
+---------------------------
+
+The first landed circuit was read as netlists, benches and measurement code, and its sign-off run was read corner by corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 26 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 13
+     - tx_power started the drive 379 ns after the enable edge, while VG2 was still rising, and referred compression to the first step. Settled, OP1dB was 7.54 dBm at ss_hot, because the stage ran out of current at 10 mA of I_Q.
+     - high
+     - The drive starts at 0.8 us, compression is referred to four flat low steps, and VG2 and the supply power must hold within 1 % across them. I_Q is about 18 mA at ss_hot and VG2 is 0.8 of VDD_PA.
+     - ``op1db`` and ``op1db_mismatch`` rows of tx_power, whose post fails on a moving bias and prints ``vg2_drift_pct`` and ``supply_drift_pct``. ``test_rising_gain_fails`` in tests/test_compression.py gives the compression code a sweep whose gain rises over its first steps.
+   * - 14
+     - VG2 reached 1 % of its final value about 0.9 us after the enable edge at ss_cold, against the sequencer's 1.0 us settle count, and no bench showed it.
+     - medium
+     - The bias settles within 0.5 us of the enable edge at every corner.
+     - ``bias_settle_us`` printed by tx_idle at every corner, from an enable edge.
+   * - 15
+     - The detector bench stopped its drive at -9 dBm, so the top of the 0 to 8 dBm range was never judged.
+     - medium
+     - The drive runs until the output passes 8.5 dBm, and the post fails unless the judged steps reach both ends of the range within half a step.
+     - ``detector`` and ``detector_mismatch`` rows, with ``judged_low_dbm`` and ``judged_high_dbm`` printed.
+   * - 16
+     - With VDDA absent and VDD_PA present, the divider-top PMOS conducted while M1 was off, and the stage drew about 100 uA with VG2 near 0.9 V.
+     - high
+     - Every switch on VDD_PA falls to off without VDDA, and VG2 is held low then.
+     - Case with VDDA off in tx_idle, inside the ``powerdown`` row, with ``pd_vx_v`` and ``pd_stress_ratio`` printed.
+   * - 17
+     - VG2's bypass sat in the bias cell, so the route to M2's gate, which capacitance-only extraction misses, could resonate with the gate capacitance.
+     - medium
+     - VG2's bypass is in pa_core on M2's gate bus behind about 5 ohm.
+     - tx_sparam cases with 0.5 nH and 1 nH in the VG2 route, inside ``stability_k`` and ``stability_delta``.
+   * - 18
+     - Every bench fed VDD_PA and VSS from ideal sources. With 0.2 nH on VSS, K fell to -0.70 at 3.7 GHz.
+     - high
+     - M1, its replica, VG1's bypass and the snubber return on their own pin VSS_PA. M2's gate bypass and the output bypass return on VSS. The supply bypass is damped, R_G is lower and a 400 ohm snubber loads the drain above the band.
+     - Every bench feeds the macro through benches/package.spice. tx_sparam takes ``k_min`` and ``delta_max`` as the worst of an ideal supply, the package, and the two VG2 route cases.
+   * - 19
+     - delta_max was 0.9986 to 0.9990 near 0.1 GHz at every corner.
+     - low
+     - A 2 kohm load on each DC-blocked port gives loss below the band.
+     - ``stability_delta`` row, about 0.92.
+   * - 20
+     - .ci/run installed NumPy and pytest with pip into the interpreter it found, which a Debian-managed python3 refuses.
+     - low
+     - The README's test command makes a venv under build/, and .ci/run installs python3-venv where it is missing.
+     - .ci/run on a clean clone with an empty HOME.

@@ -14,6 +14,16 @@ Each note records a design failure met while building wold-tx, with its cause an
 
 **Replica ratio set by model bins.** ngspice picks the bin of nfet_01v8 from the total width, so M1 (W 220, nf 110) and the replica M1R (W 2, nf 1) fall in different bins, and the current ratio is about 120 instead of 110 at tt and up to 160 at ff_cold. The replica current was trimmed to 94 uA for I_Q near 11 mA at tt. The spread over corners is left to the I_Q figure of tx_idle.
 
+**Unstable in the package.** With VDD_PA through 1 nH and each ground through 0.2 nH, the core as landed had K of -0.70 at 3.7 GHz. Splitting M1's source onto its own ground pin VSS_PA was not enough while the output bypass and M2's gate bypass still returned on VSS_PA: K stayed near -0.1 at 7.5 GHz. That bond wire carries the drain current, so it sat in the common gate's return and in the output's return at once, and an inductive gate on a common-gate stage oscillates. M2's gate bypass and the output match's bypass now return on VSS, and VSS_PA carries only M1, its replica, VG1's bypass and the snubber. K is then above 1.2 at every corner with the package.
+
+**A resistive cascode gate loses compression.** About 100 ohm in series with VG2's bypass lifted K above 1.2 in a stand-alone deck of the core, but OP1dB at ss_hot fell from 7.4 to 2.9 dBm, because the gate followed the drain through Cgd at large swing. R_DAMP is about 5 ohm, and K comes from the ground split, a lower R_G and the drain snubber instead.
+
+**Supply resonance in the output match.** The 10 pF supply bypass with the 1 nH bond wire resonates near 1.6 GHz, and |S22| reached 1.13 near 1.9 GHz. A second bypass of about 11 pF behind about 10 ohm, the wire's characteristic impedance with the bypass, damps it.
+
+**Delta near 1 at 0.1 GHz.** Both matches are high-pass, so both ports reflect fully below the band and delta was 0.999. A 2 kohm res_high_po load on each DC-blocked port brings delta to about 0.92 for 0.1 dB of loss at 2.44 GHz.
+
+**Compression limited by current.** Measured from a settled bias, OP1dB at ss_hot was 8.73 dBm with I_Q at 15.5 mA, and the gain fell softly from -16 dBm of drive. A stand-alone deck of the core showed that a lower R_opt (75 and 65 ohm) gave less, not more, because the stage ran out of current first, and that VG2 at 0.75 of VDD_PA left M1 too little V_X at the peak. VG2 is now 0.8 of VDD_PA and the replica legs are 19.5 um, so I_Q is 18.2 mA and OP1dB 9.19 dBm at ss_hot.
+
 ## Bias
 
 **Shared source switch.** One power-down switch for all NMOS mirror legs let the pulled-up PMOS leg drive 20 uA backwards into the sinks in power-down. Each leg now has its own switch.
@@ -41,6 +51,10 @@ Each note records a design failure met while building wold-tx, with its cause an
 **ATEST charge sharing.** The 10 pF pad at VG2's level lifted DET and REP when the mux switched to them, and they could then fall only at the 20 uA sink current, taking about 800 ns. The mux now discharges ATEST while all selects are low, and the sequencer opens every gate for four clock periods after a new selection.
 
 ## Benches
+
+**Power sweep on a rising bias.** The sweep started 379 ns after the enable edge while VG2 was still rising, and compression was referred to the first step, so the rising bias read as gain expansion. The drive now starts at 0.8 us, compression is referred to the four lowest steps, which must agree within 0.1 dB, and the post fails when VG2 or the supply power drifts by more than 1 % across them.
+
+**Window past the end of the run.** With the sweep's stop as the end of the transient, the last step's window ended a rounding error after the last time point and the post failed. The transient now runs two RF periods past the last step.
 
 **Subcircuit parameters read as deck parameters.** The power-sweep post read the coil's local .param as a deck parameter and stopped on an unknown name. It now reads top-level parameters only.
 

@@ -13,7 +13,7 @@ export PATH := $(abspath $(VENV))/bin:$(PATH)
 LEAVES := pa_core pa_core_bodytied bias detector comparator test_mux
 NETLISTS := $(LEAVES:%=$(BUILD)/netlist/%.spice)
 
-.PHONY: all netlists rtl unit signoff test main clean venv
+.PHONY: all netlists rtl unit signoff test main clean venv crossings
 
 all: venv netlists rtl $(BUILD)/stress_nodes.spice $(BUILD)/tx_top_windows.spice
 
@@ -73,6 +73,10 @@ test: unit signoff
 # Run the whole circuit at the typical corner
 main: all
 	signoff sim signoff/wold_tx.toml tx_top --corner tt
+
+# Run every block's bench at the crossing corners, outside CI
+crossings: all
+	python3 -m measure.crossings --config crossings/wold_tx_crossings.toml --record crossings/record.md
 
 clean:
 	rm -rf $(BUILD)

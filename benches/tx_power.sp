@@ -23,12 +23,12 @@ wold-tx stepped-drive power sweep
 * Supplies
 vpa   board_pa 0 {vdd}
 xpackage board_pa VDD_PA VSS VSS_PA package
-vdda  VDDA   0 {vdd}
+vdda  VDDA   0 {vdd + vdda_offset}
 vdddd VDDD   0 {vddd}
 
 * Reference current with compliance up to VDDA
-vref  ref_supply 0 {vdd}
-bref  ref_supply IREF i = 20u * min(1, max(0, (v(ref_supply) - v(IREF)) / 0.05))
+vref  ref_supply 0 {vdd + vdda_offset}
+bref  ref_supply IREF i = 20u * iref_scale * min(1, max(0, (v(ref_supply) - v(IREF)) / 0.05))
 
 * Logic pins through 100 ohm
 vpd   pd_source 0 pwl(0 {vddd} 20n {vddd} 21n 0)

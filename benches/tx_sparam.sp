@@ -16,10 +16,10 @@ wold-tx S-parameters with the real bias
 vpa   board_pa 0 {vdd}
 xpackage board_pa VDD_PA VSS VSS_PA package supply_inductance={supply_inductance}
 + supply_resistance={supply_resistance} ground_inductance={ground_inductance}
-vdda  VDDA   0 {vdd}
+vdda  VDDA   0 {vdd + vdda_offset}
 vdddd VDDD   0 {vddd}
-vref  ref_supply 0 {vdd}
-bref  ref_supply IREF i = 20u * min(1, max(0, (v(ref_supply) - v(IREF)) / 0.05))
+vref  ref_supply 0 {vdd + vdda_offset}
+bref  ref_supply IREF i = 20u * iref_scale * min(1, max(0, (v(ref_supply) - v(IREF)) / 0.05))
 
 * Logic pins, bias on by PD
 rpd   0 PD 100

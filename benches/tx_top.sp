@@ -21,10 +21,10 @@ wold-tx whole circuit started by the sequencer
 * Supplies
 vpa   board_pa 0 {vdd}
 xpackage board_pa VDD_PA VSS VSS_PA package
-vdda  VDDA   0 {vdd}
+vdda  VDDA   0 {vdd + vdda_offset}
 vdddd VDDD   0 {vddd}
-vref  ref_supply 0 {vdd}
-bref  ref_supply IREF i = 20u * min(1, max(0, (v(ref_supply) - v(IREF)) / 0.05))
+vref  ref_supply 0 {vdd + vdda_offset}
+bref  ref_supply IREF i = 20u * iref_scale * min(1, max(0, (v(ref_supply) - v(IREF)) / 0.05))
 
 * Clock and logic pins through 100 ohm
 vclock clock_source 0 pulse(0 {vddd} 0 0.5n 0.5n 15.125n 31.25n)

@@ -63,10 +63,10 @@ def write_deck(folder, root, header, netlist, corner):
 * Supplies
 vpa   board_pa 0 {{vdd_run}}
 xpackage board_pa VDD_PA VSS VSS_PA package
-vdda  VDDA   0 {{vdd_run}}
+vdda  VDDA   0 {{vdd_run + vdda_offset}}
 vdddd VDDD   0 {{vddd_run}}
-vref  ref_supply 0 {{vdd_run}}
-bref  ref_supply IREF i = 20u * min(1, max(0, (v(ref_supply) - v(IREF)) / 0.05))
+vref  ref_supply 0 {{vdd_run + vdda_offset}}
+bref  ref_supply IREF i = 20u * iref_scale * min(1, max(0, (v(ref_supply) - v(IREF)) / 0.05))
 
 * Logic pins through 100 ohm, bias on by PD
 rpd   0 PD 100

@@ -1,0 +1,82 @@
+"""Crossing runs of every block's bench, written to a record."""
+
+import argparse
+import datetime
+import pathlib
+import re
+import subprocess
+import sys
+
+CORNERS = ["ss_low_passives", "ff_high_passives", "ff_hot_low_supply", "vdda_above", "iref_open"]
+BENCHES = ["tx_sparam", "tx_idle", "tx_power", "detector", "tx_top"]
+
+
+def revision():
+    """Return the commit and whether the work tree differs from it."""
+    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True, check=True).stdout.strip()
+    changed = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], capture_output=True, text=True, check=True).stdout
+    return commit + (" with uncommitted changes" if changed.strip() else "")
+
+
+def bench_lines(output, bench):
+    """Return {corner: line} of the figure or failure lines that the run printed for a bench."""
+    found = {}
+    for line in output.splitlines():
+        match = re.match(rf"^{re.escape(bench)} (\w+): (.*)$", line.strip())
+        if match and match.group(1) in CORNERS:
+            found[match.group(1)] = match.group(2)
+    return found
+
+
+def run(config, bench, corners):
+    """Simulate one bench at every crossing and return what it printed."""
+    command = ["signoff", "sim", config, bench, "--corner", ",".join(corners), "--samples", "0"]
+    print(f"crossings: {bench} at {len(corners)} corners", flush=True)
+    result = subprocess.run(command, capture_output=True, text=True)
+    return result.stdout + result.stderr
+
+
+def record(results, config):
+    """Return the record as Markdown."""
+    lines = [
+        "# Crossing runs",
+        "",
+        f"These figures come from the schematic, written by measure/crossings.py (`make crossings`) from `signoff sim {config}`"
+        f" on revision {revision()} on {datetime.date.today().isoformat()}.",
+        "Each bench ran once at each corner below. A line that is not a list of figures is the failure that the run reported.",
+        "",
+        "| Corner | Conditions |",
+        "|---|---|",
+        "| ss_low_passives | slow transistors, low resistance and capacitance, 2.375 V, 85 C |",
+        "| ff_high_passives | fast transistors, high resistance and capacitance, 2.625 V, -20 C |",
+        "| ff_hot_low_supply | fast transistors, low passives, 2.375 V, 85 C |",
+        "| vdda_above | slow transistors, high passives, VDD_PA 2.375 V with VDDA 50 mV above it, 85 C |",
+        "| iref_open | fast transistors, low passives, 2.625 V, 85 C, with no current into IREF |",
+        "",
+    ]
+    for bench, found in results.items():
+        lines += [f"## {bench}", ""]
+        for corner in CORNERS:
+            lines.append(f"- {corner}: {found.get(corner, 'no result line was printed')}")
+        lines.append("")
+    return "\n".join(lines)
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Run every block's bench at the crossing corners and record the figures.")
+    parser.add_argument("--config", default="crossings/wold_tx_crossings.toml")
+    parser.add_argument("--record", default="crossings/record.md")
+    parser.add_argument("--bench", action="append", help="run only these benches")
+    arguments = parser.parse_args()
+    results = {}
+    for bench in arguments.bench or BENCHES:
+        results[bench] = bench_lines(run(arguments.config, bench, CORNERS), bench)
+        for corner in CORNERS:
+            print(f"  {corner}: {results[bench].get(corner, 'no result line')}", flush=True)
+    pathlib.Path(arguments.record).write_text(record(results, arguments.config) + "\n")
+    print(f"crossings: wrote {arguments.record}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -6,12 +6,13 @@ BUILD := build
 
 LEAVES := pa_core pa_core_bodytied bias detector comparator test_mux
 NETLISTS := $(LEAVES:%=$(BUILD)/netlist/%.spice)
+LVS_NETLISTS := $(BUILD)/netlist/pa_core_lvs.spice
 
-.PHONY: all netlists rtl unit signoff test main clean
+.PHONY: all netlists layout picture rtl unit signoff test main clean
 
-all: netlists rtl $(BUILD)/stress_nodes.spice $(BUILD)/tx_top_windows.spice
+all: netlists layout rtl $(BUILD)/stress_nodes.spice $(BUILD)/tx_top_windows.spice
 
-netlists: $(NETLISTS)
+netlists: $(NETLISTS) $(LVS_NETLISTS)
 
 # Netlist one xschem leaf as a subcircuit
 # xschem exits 1 with no netlist when HOME lacks .xschem, so the folder is made first.
@@ -21,6 +22,29 @@ $(BUILD)/netlist/%.spice: xschem/%.sch $(XSCHEMRC)
 	@xschem -n -s -q -x --rcfile $(abspath $(XSCHEMRC)) --tcl 'set top_is_subckt 1; set undo_type memory' \
 	  -o $(abspath $(@D)) -N $(@F) $(abspath $<) >$(BUILD)/netlist/$*.log 2>&1
 	@test -s $@ || { cat $(BUILD)/netlist/$*.log; exit 1; }
+
+# Draw the power core with the kit's generators
+layout: $(BUILD)/gds/pa_core.gds
+
+$(BUILD)/gds/pa_core.gds: layout/pa_core.tcl
+	@mkdir -p $(@D)
+	@rm -f $@
+	@echo "draw pa_core"
+	@cd $(@D) && magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc \
+	  $(abspath $<) >pa_core.log 2>&1 </dev/null
+	@test -s $@ || { cat $(@D)/pa_core.log; exit 1; }
+
+# Picture the drawn core for the documents
+picture: $(BUILD)/gds/pa_core.gds
+	$${PYTHON_EXE:-python3} layout/picture.py $< doc/pa_core_layout.png
+
+# Netlist pa_core for LVS without its well junction, which stands in for a parasitic
+$(BUILD)/netlist/pa_core_lvs.spice: xschem/pa_core.sch $(XSCHEMRC)
+	@mkdir -p $(@D) $(HOME)/.xschem
+	@echo "netlist pa_core for LVS"
+	@xschem -n -s -q -x --rcfile $(abspath $(XSCHEMRC)) --tcl 'set top_is_subckt 1; set undo_type memory; set lvs_ignore 1' \
+	  -o $(abspath $(@D)) -N $(@F) $(abspath $<) >$(BUILD)/netlist/pa_core_lvs.log 2>&1
+	@test -s $@ || { cat $(BUILD)/netlist/pa_core_lvs.log; exit 1; }
 
 # List the nodes that the stress figure reads
 $(BUILD)/stress_nodes.spice: $(NETLISTS) $(wildcard spice/*.spice) measure/stress.py

@@ -1,0 +1,317 @@
+# pa_core layout
+
+# Sizes
+set m1_fingers 110        ;# M1 2 um fingers, an even count
+set m1_width 2.0
+set m1_length 0.15
+set m1_dummies 2          ;# dummy fingers at each end of M1's row
+set m2_fingers 200        ;# M2 5 um fingers
+set m2_rows 4
+set m2_width 5.0
+set m2_length 0.5
+set cap_side 30           ;# MIM unit, um square
+set c_vg1_units 3
+set c_vg1_rows 1
+set c_vg2_units 6
+set c_vg2_rows 2
+set r_g {2.85 1.4}        ;# width and length, um
+set r_sb {0.69 7.4}
+set r_damp {16.5 1.65}
+
+# Finger pitch and contact offsets of the kit's generators
+set m1_pitch [expr {$m1_length + 0.33}]
+set m2_pitch [expr {$m2_length + 0.29}]
+set m2_row_pitch [expr {$m2_width + 0.55}]
+
+# Start the top cell
+cellname create pa_core
+load pa_core
+
+proc rect {layer x1 y1 x2 y2} {
+    box values ${x1}um ${y1}um ${x2}um ${y2}um
+    paint $layer
+}
+
+proc hole {layer x1 y1 x2 y2} {
+    box values ${x1}um ${y1}um ${x2}um ${y2}um
+    erase $layer
+}
+
+proc port_label {name layer x1 y1 x2 y2} {
+    box values ${x1}um ${y1}um ${x2}um ${y2}um
+    label $name c $layer
+    port make
+}
+
+# Place a kit device with its centre at x y and return its bounding box
+proc place {name device x y params {turn 0}} {
+    box values 0 0 0 0
+    magic::gencell sky130::$device $name {*}$params
+    select cell $name
+    if {$turn} {clockwise $turn}
+    select cell $name
+    lassign [box values] x1 y1 x2 y2
+    set w [magic::i2u [expr {$x2 - $x1}]]
+    set h [magic::i2u [expr {$y2 - $y1}]]
+    move to [expr {$x - $w / 2.0}]um [expr {$y - $h / 2.0}]um
+    select clear
+    return [list [expr {$x - $w / 2.0}] [expr {$y - $h / 2.0}] [expr {$x + $w / 2.0}] [expr {$y + $h / 2.0}]]
+}
+
+# Stack vias from metal1 up to a top metal on a pad centred at x y
+# Stacks are drawn last, because cutting the metal3 planes would break them.
+set stacks {}
+proc via_stack {x y top} {
+    lappend ::stacks [list $x $y $top]
+}
+
+proc draw_stack {x y top} {
+    set pads {m1 0.16 m2 0.19 m3 0.25 m4 0.8 m5 1.0}
+    set cuts {via1 0.13 via2 0.14 via3 0.16 via4 0.59}
+    for {set n 1} {$n <= $top} {incr n} {
+        set half [lindex $pads [expr {2 * $n - 1}]]
+        rect m$n [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+    }
+    for {set n 1} {$n < $top} {incr n} {
+        set half [lindex $cuts [expr {2 * $n - 1}]]
+        rect via$n [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+    }
+}
+
+# Check the sizes
+foreach {units rows} [list $c_vg1_units $c_vg1_rows $c_vg2_units $c_vg2_rows] {
+    if {$units % $rows} {error "a capacitor bank needs a whole number of units in each row"}
+}
+
+# M1 row
+# Fingers from the left: dummies, M1's left part, M1R, a dummy on M1R's drain, M1's right part, dummies.
+if {$m1_fingers % 2} {error "M1 needs an even finger count so that both of its ends are sources"}
+set left_fingers [expr {2 * ($m1_fingers / 4)}]
+set replica [expr {$m1_dummies + $left_fingers}]
+set row_fingers [expr {2 * $m1_dummies + $m1_fingers + 2}]
+set hw1 [expr {$m1_width / 2.0}]
+place m1_row sky130_fd_pr__nfet_01v8 0 0 [list w $m1_width l $m1_length nf $row_fingers \
+    guard 1 full_metal 0 viagate 0]
+
+proc strip1 {k} {
+    global m1_pitch row_fingers
+    return [expr {($k - $row_fingers / 2.0) * $m1_pitch}]
+}
+
+proc gate1 {f} {
+    global m1_pitch row_fingers
+    return [expr {($f + 0.5 - $row_fingers / 2.0) * $m1_pitch}]
+}
+
+# Tie each gate: M1 to the input straps, M1R to its drain, dummies to the guard ring
+# The generator alternates poly contacts, bottom on even fingers and top on odd ones.
+for {set f 0} {$f < $row_fingers} {incr f} {
+    set x [gate1 $f]
+    set side [expr {$f % 2 ? 1 : -1}]
+    set pad_in [expr {$side * ($hw1 + 0.19)}]
+    set pad_out [expr {$side * ($hw1 + 0.36)}]
+    if {$f == $replica} {
+        set drain [strip1 [expr {$f + 1}]]
+        rect li $x $pad_in [expr {$drain + 0.085}] $pad_out
+        rect li [expr {$drain - 0.085}] [expr {$side * $hw1}] [expr {$drain + 0.085}] $pad_out
+    } elseif {$f < $m1_dummies || $f >= $row_fingers - $m1_dummies || $f == $replica + 1} {
+        rect li [expr {$x - 0.085}] $pad_in [expr {$x + 0.085}] [expr {$side * ($hw1 + 0.75)}]
+    } else {
+        rect mcon [expr {$x - 0.085}] $pad_in [expr {$x + 0.085}] $pad_out
+    }
+}
+
+# Draw the input straps and join them at both ends
+set left1 [strip1 0]
+set right1 [strip1 $row_fingers]
+rect m1 [expr {$left1 - 0.72}] [expr {$hw1 + 0.14}] [expr {$right1 + 0.72}] [expr {$hw1 + 0.42}]
+rect m1 [expr {$left1 - 0.72}] [expr {-$hw1 - 0.42}] [expr {$right1 + 0.72}] [expr {-$hw1 - 0.14}]
+rect m1 [expr {$left1 - 0.72}] [expr {-$hw1 - 0.42}] [expr {$left1 - 0.42}] [expr {$hw1 + 0.42}]
+rect m1 [expr {$right1 + 0.42}] [expr {-$hw1 - 0.42}] [expr {$right1 + 0.72}] [expr {$hw1 + 0.42}]
+port_label IN m1 [expr {$left1 - 0.72}] -0.3 [expr {$left1 - 0.42}] 0.3
+
+# Tie the guard ring to the outer source strips
+rect li [expr {$left1 - 0.6}] -0.3 $left1 0.3
+rect li $right1 -0.3 [expr {$right1 + 0.6}] 0.3
+
+# Connect sources and drains: X above the row's centre line, VSS below
+set vg1_strip [expr {$replica + 1}]
+set upper [list 0.25 [expr {$hw1 - 0.06}]]
+set lower [list [expr {0.06 - $hw1}] -0.25]
+for {set k 0} {$k <= $row_fingers} {incr k} {
+    set x [strip1 $k]
+    if {$k == $vg1_strip} continue
+    set source [expr {$k % 2 == $m1_dummies % 2 || $k < $m1_dummies || $k > $row_fingers - $m1_dummies}]
+    lassign [expr {$source ? $lower : $upper}] y1 y2
+    rect via1 [expr {$x - 0.13}] $y1 [expr {$x + 0.13}] $y2
+    lassign [expr {$source ? $upper : $lower}] y1 y2
+    set on_bus [expr {!$source || ($k > $m1_dummies && $k < $row_fingers - $m1_dummies)}]
+    if {$on_bus && abs($k - $vg1_strip) > 1} {
+        rect via2 [expr {$x - 0.14}] [expr {$y1 + 0.05}] [expr {$x + 0.14}] [expr {$y2 - 0.05}]
+    }
+}
+set vg1_x [strip1 $vg1_strip]
+rect m2 [strip1 [expr {$m1_dummies + 1}]] 0.25 [strip1 [expr {$row_fingers - $m1_dummies - 1}]] [expr {$hw1 - 0.06}]
+rect m2 [expr {$left1 - 0.13}] [expr {0.06 - $hw1}] [expr {$vg1_x - 0.35}] -0.25
+rect m2 [expr {$vg1_x + 0.35}] [expr {0.06 - $hw1}] [expr {$right1 + 0.13}] -0.25
+
+# Take VG1 up from M1R's drain
+set vg1_y [expr {-$hw1 / 2.0}]
+via_stack $vg1_x $vg1_y 5
+
+# R_G under M1R, VG1 at its lower end and IN at its upper end
+lassign $r_g rg_w rg_l
+set rg_y [expr {-$hw1 - 2.3 - $rg_l / 2.0 - 2.1}]
+set rg_name [format "sky130_fd_pr__res_high_po_%sp%02d" [expr {int($rg_w)}] [expr {round(fmod($rg_w, 1) * 100)}]]
+place r_g $rg_name $vg1_x $rg_y [list l $rg_l guard 0]
+set rg_top [expr {$rg_y + $rg_l / 2.0 + 1.1}]
+set rg_bottom [expr {$rg_y - $rg_l / 2.0 - 1.1}]
+set riser [expr {$vg1_x - $rg_w / 2.0 + 0.4}]
+rect m2 [expr {$riser - 0.16}] [expr {$rg_top - 0.2}] [expr {$riser + 0.16}] [expr {-$hw1 - 0.14}]
+rect via1 [expr {$riser - 0.13}] [expr {$rg_top - 0.13}] [expr {$riser + 0.13}] [expr {$rg_top + 0.13}]
+rect via1 [expr {$riser - 0.13}] [expr {-$hw1 - 0.41}] [expr {$riser + 0.13}] [expr {-$hw1 - 0.15}]
+via_stack $vg1_x $rg_bottom 5
+
+# C_VG1 under R_G
+set c_vg1_columns [expr {$c_vg1_units / $c_vg1_rows}]
+set bank_h [expr {$c_vg1_rows * ($cap_side + 0.4) + ($c_vg1_rows - 1) * 1.2}]
+set c_vg1_y [expr {$rg_bottom - 2.5 - $bank_h / 2.0}]
+set c_vg1 [place c_vg1 sky130_fd_pr__cap_mim_m3_1 $vg1_x $c_vg1_y \
+    [list w $cap_side l $cap_side nx $c_vg1_columns ny $c_vg1_rows]]
+
+# Join the C_VG1 top plates on metal5 and bring VG1 down to them
+proc cap_tops {bank units rows} {
+    global cap_side
+    lassign $bank x1 y1 x2 y2
+    set columns [expr {$units / $rows}]
+    rect m5 $x1 $y1 $x2 $y2
+    for {set i 0} {$i < $columns} {incr i} {
+        for {set j 0} {$j < $rows} {incr j} {
+            set x [expr {$x1 + 0.2 + $cap_side / 2.0 + $i * ($cap_side + 3.06)}]
+            set y [expr {$y1 + 0.2 + $cap_side / 2.0 + $j * ($cap_side + 1.6)}]
+            set half [expr {$cap_side / 4.0}]
+            rect via4 [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+        }
+    }
+}
+cap_tops $c_vg1 $c_vg1_units $c_vg1_rows
+rect m5 [expr {$vg1_x - 1.0}] [lindex $c_vg1 3] [expr {$vg1_x + 1.0}] [expr {$vg1_y + 0.8}]
+port_label VG1 m5 [expr {$vg1_x - 1.0}] [expr {$rg_bottom + 1.0}] [expr {$vg1_x + 1.0}] [expr {$rg_top}]
+
+# M2 in its own p-well
+set m2_per_row [expr {$m2_fingers / $m2_rows}]
+if {$m2_fingers % $m2_rows || $m2_per_row % 2} {error "M2 needs an even finger count in each row"}
+set m2_half_w [expr {$m2_per_row * $m2_pitch / 2.0 + 0.995}]
+set m2_half_h [expr {$m2_rows * $m2_row_pitch / 2.0 + 1.015}]
+set well_gap 0.0
+set dnw_bottom [expr {$hw1 + 1.05 + 3.0 + 0.55}]
+set m2_y [expr {$dnw_bottom + 1.03 + $well_gap + $m2_half_h}]
+place m2 sky130_fd_pr__nfet_g5v0d10v5 0 $m2_y [list w $m2_width l $m2_length nf $m2_per_row m $m2_rows \
+    poverlap 1 guard 1 full_metal 0]
+
+proc strip2 {k} {
+    global m2_pitch m2_per_row
+    return [expr {($k - $m2_per_row / 2.0) * $m2_pitch}]
+}
+
+proc line2 {j} {
+    global m2_y m2_rows m2_row_pitch
+    return [expr {$m2_y + ($j - $m2_rows / 2.0) * $m2_row_pitch}]
+}
+
+# Isolate the p-well in deep n-well, sized to M2's guard ring
+set inner [expr {1.03 + $well_gap}]
+box values [expr {-$m2_half_w - $inner}]um ${dnw_bottom}um [expr {$m2_half_w + $inner}]um [expr {$m2_y + $m2_half_h + $inner}]um
+sky130::mvdeep_nwell_draw
+set dnw [list [expr {-$m2_half_w - $inner}] $dnw_bottom [expr {$m2_half_w + $inner}] [expr {$m2_y + $m2_half_h + $inner}]]
+rect pwell [expr {-$m2_half_w - $well_gap}] [expr {$m2_y - $m2_half_h - $well_gap}] \
+    [expr {$m2_half_w + $well_gap}] [expr {$m2_y + $m2_half_h + $well_gap}]
+
+# Strap every gate line and join them on the left
+set left2 [strip2 0]
+set right2 [strip2 $m2_per_row]
+for {set j 0} {$j <= $m2_rows} {incr j} {
+    rect m1 [expr {$left2 - 0.735}] [expr {[line2 $j] - 0.115}] [expr {$right2 - 0.165}] [expr {[line2 $j] + 0.115}]
+}
+set gate_bottom [expr {[line2 0] - 0.115}]
+set gate_top [expr {[line2 $m2_rows] + 0.115}]
+rect m1 [expr {$left2 - 0.735}] $gate_bottom [expr {$left2 - 0.435}] $gate_top
+
+# Connect sources and drains in columns: X on even strips, OUT on odd ones
+for {set k 0} {$k <= $m2_per_row} {incr k} {
+    set x [strip2 $k]
+    rect m2 [expr {$x - 0.18}] [expr {[line2 0] + 0.275}] [expr {$x + 0.18}] [expr {[line2 $m2_rows] - 0.275}]
+    for {set r 0} {$r < $m2_rows} {incr r} {
+        set y1 [expr {[line2 $r] + 0.275}]
+        set y2 [expr {[line2 [expr {$r + 1}]] - 0.275}]
+        rect via1 [expr {$x - 0.13}] [expr {$y1 + 0.03}] [expr {$x + 0.13}] [expr {$y2 - 0.03}]
+        if {($k % 2 == 0) == ($r < $m2_rows / 2)} {
+            rect via2 [expr {$x - 0.14}] [expr {$y1 + 0.1}] [expr {$x + 0.14}] [expr {$y2 - 0.1}]
+        }
+    }
+}
+
+# Tie the body ring's lower side to R_SB beside the well
+set body_y [expr {[line2 0] - 0.69}]
+for {set x [expr {$left2 + 0.5}]} {$x < $right2 - 0.3} {set x [expr {$x + 2.0}]} {
+    rect mcon [expr {$x - 0.085}] [expr {$body_y - 0.085}] [expr {$x + 0.085}] [expr {$body_y + 0.085}]
+}
+lassign $r_sb rsb_w rsb_l
+set rsb_x [expr {[lindex $dnw 2] + 0.55 + 2.0}]
+set rsb_y [expr {$body_y + $rsb_l / 2.0 + 1.0}]
+set rsb_name [format "sky130_fd_pr__res_high_po_%sp%02d" [expr {int($rsb_w)}] [expr {round(fmod($rsb_w, 1) * 100)}]]
+place r_sb $rsb_name $rsb_x $rsb_y [list l $rsb_l guard 0]
+rect m1 [expr {$left2 - 0.2}] [expr {$body_y - 0.115}] [expr {$rsb_x + 0.295}] [expr {$body_y + 0.115}]
+set rsb_top [expr {$rsb_y + $rsb_l / 2.0 + 1.0}]
+via_stack $rsb_x $rsb_top 3
+
+# Tie the deep n-well ring to VDD_PA
+set ring_y [expr {[lindex $dnw 3] + 0.03}]
+for {set x [expr {0.5 - $m2_half_w}]} {$x < $m2_half_w - 0.3} {set x [expr {$x + 2.0}]} {
+    rect mcon [expr {$x - 0.085}] [expr {$ring_y - 0.085}] [expr {$x + 0.085}] [expr {$ring_y + 0.085}]
+}
+rect m1 [expr {-$m2_half_w - 0.1}] [expr {$ring_y - 0.115}] [expr {$m2_half_w + 0.1}] [expr {$ring_y + 0.115}]
+port_label VDD_PA m1 -1.0 [expr {$ring_y - 0.115}] 1.0 [expr {$ring_y + 0.115}]
+
+# R_DAMP and C_VG2 on the gate bus
+lassign $r_damp rd_w rd_l
+set rd_x [expr {[lindex $dnw 0] - 0.55 - 2.0 - 2.925}]
+place r_damp sky130_fd_pr__res_generic_po $rd_x $m2_y [list w $rd_w l $rd_l guard 0] 90
+rect m1 [expr {$rd_x + 0.88}] $gate_bottom [expr {$left2 - 0.435}] $gate_top
+port_label VG2 m1 [expr {$rd_x + 1.0}] [expr {$m2_y - 0.5}] [expr {$rd_x + 2.0}] [expr {$m2_y + 0.5}]
+set bypass_x [expr {$rd_x - 1.9}]
+via_stack $bypass_x $m2_y 5
+set c_vg2_columns [expr {$c_vg2_units / $c_vg2_rows}]
+set bank_w [expr {$c_vg2_columns * ($cap_side + 1.86) + ($c_vg2_columns - 1) * 1.2}]
+set bank_h [expr {$c_vg2_rows * ($cap_side + 0.4) + ($c_vg2_rows - 1) * 1.2}]
+set c_vg2_x [expr {min([lindex $c_vg1 0], $rd_x - 3.0) - 3.0 - $bank_w / 2.0}]
+set c_vg2_y [expr {[lindex $c_vg1 1] + $bank_h / 2.0}]
+set c_vg2 [place c_vg2 sky130_fd_pr__cap_mim_m3_1 $c_vg2_x $c_vg2_y \
+    [list w $cap_side l $cap_side nx $c_vg2_columns ny $c_vg2_rows]]
+cap_tops $c_vg2 $c_vg2_units $c_vg2_rows
+rect m5 [lindex $c_vg2 2] [expr {$m2_y - 1.0}] [expr {$bypass_x + 0.8}] [expr {$m2_y + 1.0}]
+
+# Metal3 planes: VSS below M1's centre line, X between M1 and M2's centre line, OUT above
+set x_top [expr {$m2_y - 0.2}]
+set vss_right [expr {$right1 + 1.0}]
+rect m3 [expr {$left1 - 1.0}] [lindex $c_vg1 1] $vss_right -0.2
+rect m3 [lindex $c_vg2 0] [lindex $c_vg1 1] [lindex $c_vg1 2] [lindex $c_vg1 3]
+rect m3 [lindex $c_vg2 0] [lindex $c_vg2 1] [lindex $c_vg2 2] [lindex $c_vg2 3]
+hole m3 [expr {$vg1_x - 0.7}] [expr {$vg1_y - 0.7}] [expr {$vg1_x + 0.7}] -0.2
+hole m3 [expr {$vg1_x - 0.7}] [expr {$rg_bottom - 0.7}] [expr {$vg1_x + 0.7}] [expr {$rg_bottom + 0.7}]
+rect m3 [expr {$left1 - 1.0}] 0.2 $vss_right [expr {[lindex $dnw 1] - 1.0}]
+rect m3 [expr {[lindex $dnw 0] - 0.5}] [expr {[lindex $dnw 1] - 1.0}] [expr {$rsb_x + 1.0}] $x_top
+rect m3 [expr {$rsb_x - 1.0}] [expr {[lindex $dnw 1] - 1.0}] [expr {$rsb_x + 1.0}] [expr {$rsb_top + 0.5}]
+rect m3 [expr {[lindex $dnw 0] - 0.5}] [expr {$m2_y + 0.2}] [expr {[lindex $dnw 2] + 0.5}] [expr {[lindex $dnw 3] + 3.0}]
+port_label OUT m3 -1.0 [expr {[lindex $dnw 3] + 1.0}] 1.0 [expr {[lindex $dnw 3] + 3.0}]
+port_label VSS m3 [expr {$left1 - 1.0}] [expr {[lindex $c_vg1 3] + 0.5}] [expr {$left1 + 1.0}] [expr {[lindex $c_vg1 3] + 1.5}]
+
+# Draw the via stacks
+foreach stack $stacks {draw_stack {*}$stack}
+
+# Write the layout
+select top cell
+feedback why
+gds write pa_core
+puts "pa_core: layout written"
+quit -noprompt

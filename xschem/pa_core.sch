@@ -96,12 +96,12 @@ model=cap_mim_m3_1
 spiceprefix=X}
 T {C_VG1 three 30 um units, about 5.4 pF: RF ground for the replica node} -470 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_generic_po.sym} -300 -170 0 0 {name=R_DAMP
-W=10
-L=1
+W=16.5
+L=1.65
 model=res_generic_po
 spiceprefix=X
 mult=1}
-T {R_DAMP about 5 ohm: damps the bypass against its own ground return} -280 -180 0 0 0.2 0.2 {}
+T {R_DAMP about 5 ohm: damps the bypass against its own ground return, 1.65 um long as the kit's generator draws generic poly} -280 -180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} -300 -110 0 0 {name=C_VG2
 W=30
 L=30
@@ -117,10 +117,29 @@ spiceprefix=X
 mult=1}
 T {R_SB about 4 kohm: far above the body reactance at 2.44 GHz, so Cdb and Cbs set the body swing} 180 -160 0 0 0.2 0.2 {}
 C {well_junction.sym} 280 -250 0 0 {name=D_WELL
+lvs_ignore=open
 area=2500
 perim=200
 spiceprefix=X}
-T {D_WELL isolated p-well of M2 against deep n-well, 50 by 50 um} 300 -260 0 0 0.2 0.2 {}
+T {D_WELL isolated p-well of M2 against deep n-well, 50 by 50 um; left out of LVS, where the extraction gives the well's capacitance} 300 -260 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} -460 220 0 0 {name=M1R_DUMMY
+W=2
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+T {M1R_DUMMY the finger beside M1R in M1's row, held off, sharing M1R's drain} -640 270 0 0 0.2 0.2 {}
+C {lab_pin.sym} -440 190 0 0 {name=l4 sig_type=std_logic lab=VG1}
+C {lab_pin.sym} -480 220 0 0 {name=l5 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} -440 250 0 0 {name=l6 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} -440 220 0 0 {name=l7 sig_type=std_logic lab=VSS}
 C {lab_wire.sym} 20 -130 0 0 {name=l1 sig_type=std_logic lab=X}
 C {lab_wire.sym} 220 -200 0 0 {name=l2 sig_type=std_logic lab=BODY}
 C {lab_wire.sym} -300 -140 0 0 {name=l3 sig_type=std_logic lab=VG2_BYPASS}

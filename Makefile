@@ -8,9 +8,9 @@ LEAVES := pa_core pa_core_bodytied bias detector comparator test_mux
 NETLISTS := $(LEAVES:%=$(BUILD)/netlist/%.spice)
 LVS_NETLISTS := $(BUILD)/netlist/pa_core_lvs.spice
 
-.PHONY: all netlists layout picture rtl unit signoff test main clean
+.PHONY: all netlists layout extraction picture rtl unit signoff test main clean
 
-all: netlists layout rtl $(BUILD)/stress_nodes.spice $(BUILD)/tx_top_windows.spice
+all: netlists layout extraction rtl $(BUILD)/stress_nodes.spice $(BUILD)/tx_top_windows.spice
 
 netlists: $(NETLISTS) $(LVS_NETLISTS)
 
@@ -33,6 +33,17 @@ $(BUILD)/gds/pa_core.gds: layout/pa_core.tcl
 	@cd $(@D) && magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc \
 	  $(abspath $<) >pa_core.log 2>&1 </dev/null
 	@test -s $@ || { cat $(@D)/pa_core.log; exit 1; }
+
+# Extract pa_core with Magic, then give its isolated p-well the kit's junction capacitance
+# Magic's rules give the well only 120 aF/um2, under half the junction's at its working bias.
+extraction: $(BUILD)/extracted/pa_core_well.spice
+
+$(BUILD)/extracted/pa_core_well.spice: $(BUILD)/gds/pa_core.gds $(BUILD)/netlist/pa_core_lvs.spice measure/well.py
+	@mkdir -p $(@D)
+	@echo "extract pa_core"
+	@signoff extract signoff/pa_core.toml pa_core -D extraction= >$(@D)/pa_core.log 2>&1 || { cat $(@D)/pa_core.log; exit 1; }
+	@$${PYTHON_EXE:-python3} -m measure.well $(BUILD)/gds/pa_core.gds $(@D)/pa_core.spice >$@.new
+	@mv $@.new $@
 
 # Picture the drawn core for the documents
 picture: $(BUILD)/gds/pa_core.gds

@@ -130,6 +130,14 @@ rect m1 [expr {$left1 - 0.72}] [expr {-$hw1 - 0.42}] [expr {$left1 - 0.42}] [exp
 rect m1 [expr {$right1 + 0.42}] [expr {-$hw1 - 0.42}] [expr {$right1 + 0.72}] [expr {$hw1 + 0.42}]
 port_label IN m1 [expr {$left1 - 0.72}] -0.3 [expr {$left1 - 0.42}] 0.3
 
+# Double the input straps on metal2
+foreach y [list [expr {$hw1 + 0.28}] [expr {-$hw1 - 0.28}]] {
+    rect m2 [expr {$left1 - 0.72}] [expr {$y - 0.14}] [expr {$right1 + 0.72}] [expr {$y + 0.14}]
+    for {set x $left1} {$x <= $right1} {set x [expr {$x + 2.0}]} {
+        rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+    }
+}
+
 # Tie the guard ring to the outer source strips
 rect li [expr {$left1 - 0.6}] -0.3 $left1 0.3
 rect li $right1 -0.3 [expr {$right1 + 0.6}] 0.3

@@ -18,7 +18,9 @@ set r_g {2.85 1.4}        ;# width and length, um
 set r_sb {0.69 7.4}
 set r_damp {16.5 1.65}
 
-# Finger pitch and contact offsets of the kit's generators
+# Finger and row pitch of the kit's generators
+# The contact offsets in the wiring below are the generators' own at these gate lengths,
+# so a change of gate length needs them checked against a fresh drawing.
 set m1_pitch [expr {$m1_length + 0.33}]
 set m2_pitch [expr {$m2_length + 0.29}]
 set m2_row_pitch [expr {$m2_width + 0.55}]
@@ -27,6 +29,7 @@ set m2_row_pitch [expr {$m2_width + 0.55}]
 cellname create pa_core
 load pa_core
 
+# Drawing helpers, in um
 proc rect {layer x1 y1 x2 y2} {
     box values ${x1}um ${y1}um ${x2}um ${y2}um
     paint $layer
@@ -305,12 +308,16 @@ set vss_right [expr {$right1 + 1.0}]
 rect m3 [expr {$left1 - 1.0}] [lindex $c_vg1 1] $vss_right -0.2
 rect m3 [lindex $c_vg2 0] [lindex $c_vg1 1] [lindex $c_vg1 2] [lindex $c_vg1 3]
 rect m3 [lindex $c_vg2 0] [lindex $c_vg2 1] [lindex $c_vg2 2] [lindex $c_vg2 3]
-hole m3 [expr {$vg1_x - 0.7}] [expr {$vg1_y - 0.7}] [expr {$vg1_x + 0.7}] -0.2
-hole m3 [expr {$vg1_x - 0.7}] [expr {$rg_bottom - 0.7}] [expr {$vg1_x + 0.7}] [expr {$rg_bottom + 0.7}]
 rect m3 [expr {$left1 - 1.0}] 0.2 $vss_right [expr {[lindex $dnw 1] - 1.0}]
 rect m3 [expr {[lindex $dnw 0] - 0.5}] [expr {[lindex $dnw 1] - 1.0}] [expr {$rsb_x + 1.0}] $x_top
 rect m3 [expr {$rsb_x - 1.0}] [expr {[lindex $dnw 1] - 1.0}] [expr {$rsb_x + 1.0}] [expr {$rsb_top + 0.5}]
 rect m3 [expr {[lindex $dnw 0] - 0.5}] [expr {$m2_y + 0.2}] [expr {[lindex $dnw 2] + 0.5}] [expr {[lindex $dnw 3] + 3.0}]
+
+# Clear metal3 around the VG1 stacks
+hole m3 [expr {$vg1_x - 0.7}] [expr {$vg1_y - 0.7}] [expr {$vg1_x + 0.7}] [expr {max(-0.2, $vg1_y + 0.7)}]
+hole m3 [expr {$vg1_x - 0.7}] [expr {$rg_bottom - 0.7}] [expr {$vg1_x + 0.7}] [expr {$rg_bottom + 0.7}]
+
+# Label the metal3 ports
 port_label OUT m3 -1.0 [expr {[lindex $dnw 3] + 1.0}] 1.0 [expr {[lindex $dnw 3] + 3.0}]
 port_label VSS m3 [expr {$left1 - 1.0}] [expr {[lindex $c_vg1 3] + 0.5}] [expr {$left1 + 1.0}] [expr {[lindex $c_vg1 3] + 1.5}]
 

@@ -41,8 +41,9 @@ extraction: $(BUILD)/extracted/pa_core_well.spice
 $(BUILD)/extracted/pa_core_well.spice: $(BUILD)/gds/pa_core.gds $(BUILD)/netlist/pa_core_lvs.spice measure/well.py
 	@mkdir -p $(@D)
 	@echo "extract pa_core"
-	@signoff extract signoff/pa_core.toml pa_core -D extraction= >$(@D)/pa_core.log 2>&1 || { cat $(@D)/pa_core.log; exit 1; }
-	@$${PYTHON_EXE:-python3} -m measure.well $(BUILD)/gds/pa_core.gds $(@D)/pa_core.spice >$@.new
+	@signoff extract signoff/pa_core.toml pa_core -D extraction= --to $(@D)/magic >$(@D)/pa_core.log 2>&1 \
+	  || { cat $(@D)/pa_core.log; exit 1; }
+	@$${PYTHON_EXE:-python3} -m measure.well $(BUILD)/gds/pa_core.gds $(@D)/magic/pa_core.spice >$@.new
 	@mv $@.new $@
 
 # Picture the drawn core for the documents

@@ -58,6 +58,8 @@ def isolated_well(gds_path):
 
 def with_junction(netlist, body, supply, area_um2, edge_um, reverse_v=WORKING_REVERSE_V):
     """The netlist with Magic's well capacitance between body and supply replaced by the junction's."""
+    if not re.match(r"\* \S+, extracted by Magic", netlist):
+        raise WellError("the netlist is not Magic's, so its well capacitance is not Magic's area figure")
     pattern = re.compile(rf"^(C\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s*$", re.I | re.M)
     wanted = {body.lower(), supply.lower()}
     found = [match for match in pattern.finditer(netlist) if {match[2].lower(), match[3].lower()} == wanted]

@@ -61,6 +61,11 @@ def test_a_garbled_value_fails():
         well.with_junction(NETLIST.replace("1.3e-13", "1.3e-1x"), "body", "VDD_PA", 1000, 100)
 
 
+def test_a_netlist_not_from_magic_fails():
+    with pytest.raises(well.WellError):
+        well.with_junction(NETLIST.replace("extracted by Magic", "extracted by the project"), "body", "VDD_PA", 1000, 100)
+
+
 def test_a_capacitor_smaller_than_the_well_fails():
     with pytest.raises(well.WellError):
         well.with_junction(NETLIST, "body", "VDD_PA", 2000, 100)

@@ -4,6 +4,13 @@ K {}
 V {}
 S {}
 E {}
+N -680 -60 -640 -60 {lab=VG1}
+N -680 0 -680 -60 {lab=VG1}
+N -720 30 -720 100 {lab=VSS_PA}
+N -680 60 -680 100 {lab=VSS_PA}
+N -680 30 -650 30 {lab=VSS_PA}
+N -650 30 -650 100 {lab=VSS_PA}
+N -720 100 -640 100 {lab=VSS_PA}
 N 20 -230 20 -360 {lab=OUT}
 N 20 -170 20 -30 {lab=X}
 N 20 30 20 100 {lab=VSS_PA}
@@ -99,12 +106,12 @@ model=cap_mim_m3_1
 spiceprefix=X}
 T {C_VG1 three 30 um units, about 5.4 pF: RF ground for the replica node} -470 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_generic_po.sym} -300 -230 2 0 {name=R_DAMP
-W=10
-L=1
+W=16.5
+L=1.65
 model=res_generic_po
 spiceprefix=X
 mult=1}
-T {R_DAMP about 5 ohm: damps the bypass, and small enough to hold the gate at compression} -280 -250 0 0 0.2 0.2 {}
+T {R_DAMP about 5 ohm: damps the bypass, and small enough to hold the gate at compression; 1.65 um long, the shortest generic poly the kit draws} -280 -250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} -300 -290 2 0 {name=C_VG2
 W=30
 L=30
@@ -126,10 +133,25 @@ model=cap_mim_m3_1
 spiceprefix=X}
 T {R_SNUB and C_SNUB about 400 ohm and 0.1 pF: loss above the band for K, 0.2 dB of output at 2.44 GHz} 420 -300 0 0 0.2 0.2 {}
 C {well_junction.sym} 280 -250 0 0 {name=D_WELL
-area=2500
-perim=200
+lvs_ignore=open
+area=1005
+perim=131
 spiceprefix=X}
-T {D_WELL isolated p-well of M2 against deep n-well, 50 by 50 um} 300 -260 0 0 0.2 0.2 {}
+T {D_WELL isolated p-well of M2 against deep n-well as drawn, 41.5 by 24.2 um; left out of LVS, where the extraction gives the well capacitance} 300 -260 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} -700 30 0 0 {name=M1R_DUMMY
+W=2
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+T {M1R_DUMMY the finger beside M1R in M1's row, held off, sharing M1R's drain} -900 120 0 0 0.2 0.2 {}
 C {lab_wire.sym} 20 -130 0 0 {name=l1 sig_type=std_logic lab=X}
 C {lab_wire.sym} -300 -260 0 0 {name=l3 sig_type=std_logic lab=VG2_BYPASS}
 C {lab_wire.sym} 400 -280 0 0 {name=l4 sig_type=std_logic lab=SNUB}

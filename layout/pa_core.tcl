@@ -14,9 +14,11 @@ set c_vg1_units 3
 set c_vg1_rows 1
 set c_vg2_units 6
 set c_vg2_rows 2
-set r_g {2.85 1.4}        ;# width and length, um
+set r_g {2.85 0.8}        ;# width and length, um
 set r_sb {0.69 7.4}
 set r_damp {16.5 1.65}
+set r_snub {2.0 2.5}
+set c_snub_side 6.0       ;# one MIM unit, um square
 
 # Finger and row pitch of the kit's generators
 # The contact offsets in the wiring below are the generators' own at these gate lengths,
@@ -61,6 +63,17 @@ proc place {name device x y params {turn 0}} {
     return [list [expr {$x - $w / 2.0}] [expr {$y - $h / 2.0}] [expr {$x + $w / 2.0}] [expr {$y + $h / 2.0}]]
 }
 
+# Place a res_high_po of any width
+# The kit's generators draw every width alike and differ only in their width bounds,
+# so a width between the standard ones widens the 2.85 um generator's bounds.
+proc place_high_po {name x y width length {turn 0}} {
+    set standard [format "sky130_fd_pr__res_high_po_%sp%02d" [expr {int($width)}] [expr {round(fmod($width, 1) * 100)}]]
+    if {[lsearch {0p35 0p69 1p41 2p85 5p73} [string range $standard end-3 end]] >= 0} {
+        return [place $name $standard $x $y [list l $length guard 0] $turn]
+    }
+    return [place $name sky130_fd_pr__res_high_po_2p85 $x $y [list w $width wmin $width wmax $width l $length guard 0] $turn]
+}
+
 # Stack vias from metal1 up to a top metal on a pad centred at x y
 # Stacks are drawn last, because cutting the metal3 planes would break them.
 set stacks {}
@@ -78,6 +91,17 @@ proc draw_stack {x y top} {
     for {set n 1} {$n < $top} {incr n} {
         set half [lindex $cuts [expr {2 * $n - 1}]]
         rect via$n [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+    }
+}
+
+# Pad a sideways resistor's end contact from metal1 up to a top metal
+set pads {}
+proc draw_pad {x y top} {
+    for {set n 2} {$n <= $top} {incr n} {
+        rect m$n [expr {$x - 0.95}] [expr {$y - 0.85}] [expr {$x + 0.95}] [expr {$y + 0.85}]
+    }
+    for {set n 1} {$n < $top} {incr n} {
+        rect via$n [expr {$x - 0.75}] [expr {$y - 0.65}] [expr {$x + 0.75}] [expr {$y + 0.65}]
     }
 }
 
@@ -145,7 +169,7 @@ foreach y [list [expr {$hw1 + 0.28}] [expr {-$hw1 - 0.28}]] {
 rect li [expr {$left1 - 0.6}] -0.3 $left1 0.3
 rect li $right1 -0.3 [expr {$right1 + 0.6}] 0.3
 
-# Connect sources and drains: X above the row's centre line, VSS below
+# Connect sources and drains: X above the row's centre line, VSS_PA below
 set vg1_strip [expr {$replica + 1}]
 set upper [list 0.25 [expr {$hw1 - 0.06}]]
 set lower [list [expr {0.06 - $hw1}] -0.25]
@@ -173,8 +197,7 @@ via_stack $vg1_x $vg1_y 5
 # R_G under M1R, VG1 at its lower end and IN at its upper end
 lassign $r_g rg_w rg_l
 set rg_y [expr {-$hw1 - 2.3 - $rg_l / 2.0 - 2.1}]
-set rg_name [format "sky130_fd_pr__res_high_po_%sp%02d" [expr {int($rg_w)}] [expr {round(fmod($rg_w, 1) * 100)}]]
-place r_g $rg_name $vg1_x $rg_y [list l $rg_l guard 0]
+place_high_po r_g $vg1_x $rg_y $rg_w $rg_l
 set rg_top [expr {$rg_y + $rg_l / 2.0 + 1.1}]
 set rg_bottom [expr {$rg_y - $rg_l / 2.0 - 1.1}]
 set riser [expr {$vg1_x - $rg_w / 2.0 + 0.4}]
@@ -270,8 +293,7 @@ for {set x [expr {$left2 + 0.5}]} {$x < $right2 - 0.3} {set x [expr {$x + 2.0}]}
 lassign $r_sb rsb_w rsb_l
 set rsb_x [expr {[lindex $dnw 2] + 0.55 + 2.0}]
 set rsb_y [expr {$body_y + $rsb_l / 2.0 + 1.0}]
-set rsb_name [format "sky130_fd_pr__res_high_po_%sp%02d" [expr {int($rsb_w)}] [expr {round(fmod($rsb_w, 1) * 100)}]]
-place r_sb $rsb_name $rsb_x $rsb_y [list l $rsb_l guard 0]
+place_high_po r_sb $rsb_x $rsb_y $rsb_w $rsb_l
 rect m1 [expr {$left2 - 0.2}] [expr {$body_y - 0.115}] [expr {$rsb_x + 0.295}] [expr {$body_y + 0.115}]
 set rsb_top [expr {$rsb_y + $rsb_l / 2.0 + 1.0}]
 via_stack $rsb_x $rsb_top 3
@@ -302,16 +324,34 @@ set c_vg2 [place c_vg2 sky130_fd_pr__cap_mim_m3_1 $c_vg2_x $c_vg2_y \
 cap_tops $c_vg2 $c_vg2_units $c_vg2_rows
 rect m5 [lindex $c_vg2 2] [expr {$m2_y - 1.0}] [expr {$bypass_x + 0.8}] [expr {$m2_y + 1.0}]
 
-# Metal3 planes: VSS below M1's centre line, X between M1 and M2's centre line, OUT above
+# R_SNUB above R_SB and C_SNUB to its right, both beside M2's drain half
+lassign $r_snub rsn_w rsn_l
+set rsn_x [expr {$rsb_x + $rsn_l / 2.0 + 1.7}]
+set rsn_y [expr {$m2_y + $m2_half_h / 2.0}]
+place_high_po r_snub $rsn_x $rsn_y $rsn_w $rsn_l 90
+set rsn_out [expr {$rsn_x - $rsn_l / 2.0 - 1.0}]
+set rsn_snub [expr {$rsn_x + $rsn_l / 2.0 + 1.0}]
+# Leave 2.5 um from the SNUB contact to the capacitor, since a MIM needs 1.34 um to unrelated metal3.
+set cs_x [expr {$rsn_snub + 2.5 + $c_snub_side / 2.0 + 0.93}]
+set c_snub [place c_snub sky130_fd_pr__cap_mim_m3_1 $cs_x $rsn_y [list w $c_snub_side l $c_snub_side nx 1 ny 1]]
+
+# Take OUT down to the resistor on a via pad, and SNUB up to the top plate on metal4
+lappend pads [list $rsn_out $rsn_y 3] [list $rsn_snub $rsn_y 4]
+rect m4 [expr {$rsn_snub - 0.95}] [expr {$rsn_y - 0.85}] [expr {$cs_x - $c_snub_side / 2.0 + 1.0}] [expr {$rsn_y + 0.85}]
+
+# Metal3 planes: VSS_PA below M1's centre line and up to C_SNUB, X between M1 and M2's centre line, OUT above
+# VSS takes only C_VG2's bottom plates, on a plane of its own, so that no VSS shape taps the substrate.
 set x_top [expr {$m2_y - 0.2}]
 set vss_right [expr {$right1 + 1.0}]
-rect m3 [expr {$left1 - 1.0}] [lindex $c_vg1 1] $vss_right -0.2
-rect m3 [lindex $c_vg2 0] [lindex $c_vg1 1] [lindex $c_vg1 2] [lindex $c_vg1 3]
+rect m3 [expr {$left1 - 1.0}] [lindex $c_vg1 1] [lindex $c_snub 2] -0.2
+rect m3 [lindex $c_vg1 0] [lindex $c_vg1 1] [lindex $c_vg1 2] [lindex $c_vg1 3]
+rect m3 [lindex $c_snub 0] [lindex $c_vg1 3] [lindex $c_snub 2] [lindex $c_snub 1]
 rect m3 [lindex $c_vg2 0] [lindex $c_vg2 1] [lindex $c_vg2 2] [lindex $c_vg2 3]
 rect m3 [expr {$left1 - 1.0}] 0.2 $vss_right [expr {[lindex $dnw 1] - 1.0}]
 rect m3 [expr {[lindex $dnw 0] - 0.5}] [expr {[lindex $dnw 1] - 1.0}] [expr {$rsb_x + 1.0}] $x_top
 rect m3 [expr {$rsb_x - 1.0}] [expr {[lindex $dnw 1] - 1.0}] [expr {$rsb_x + 1.0}] [expr {$rsb_top + 0.5}]
 rect m3 [expr {[lindex $dnw 0] - 0.5}] [expr {$m2_y + 0.2}] [expr {[lindex $dnw 2] + 0.5}] [expr {[lindex $dnw 3] + 3.0}]
+rect m3 [lindex $dnw 2] [expr {$rsn_y - 0.85}] [expr {$rsn_out + 0.95}] [expr {$rsn_y + 0.85}]
 
 # Clear metal3 around the VG1 stacks
 hole m3 [expr {$vg1_x - 0.7}] [expr {$vg1_y - 0.7}] [expr {$vg1_x + 0.7}] [expr {max(-0.2, $vg1_y + 0.7)}]
@@ -319,10 +359,12 @@ hole m3 [expr {$vg1_x - 0.7}] [expr {$rg_bottom - 0.7}] [expr {$vg1_x + 0.7}] [e
 
 # Label the metal3 ports
 port_label OUT m3 -1.0 [expr {[lindex $dnw 3] + 1.0}] 1.0 [expr {[lindex $dnw 3] + 3.0}]
-port_label VSS m3 [expr {$left1 - 1.0}] [expr {[lindex $c_vg1 3] + 0.5}] [expr {$left1 + 1.0}] [expr {[lindex $c_vg1 3] + 1.5}]
+port_label VSS_PA m3 [expr {$left1 - 1.0}] [expr {[lindex $c_vg1 3] + 0.5}] [expr {$left1 + 1.0}] [expr {[lindex $c_vg1 3] + 1.5}]
+port_label VSS m3 [expr {[lindex $c_vg2 2] - 2.0}] [expr {[lindex $c_vg2 1] + 0.5}] [lindex $c_vg2 2] [expr {[lindex $c_vg2 1] + 1.5}]
 
-# Draw the via stacks
+# Draw the via stacks and pads
 foreach stack $stacks {draw_stack {*}$stack}
+foreach pad $pads {draw_pad {*}$pad}
 
 # Write the layout
 select top cell

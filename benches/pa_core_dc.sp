@@ -6,18 +6,19 @@ pa_core quiescent point
 .include $ROOT/spice/match_out.spice
 
 * Supply and bias
-* 94 uA is the replica current that the bias block delivers at tt.
-* VG2 follows VDD_PA as the divider does, 1.86 V at 2.5 V.
+* 150 uA is the replica current that the bias block delivers at tt.
+* VG2 follows VDD_PA as the divider does, 2.0 V at 2.5 V.
 vpa   VDD_PA 0 {vdd}
 vss   VSS 0 0
-irep  0 VG1 94u
-vvg2  VG2 0 {0.744 * vdd}
+vsspa VSS_PA 0 0
+irep  0 VG1 150u
+vvg2  VG2 0 {0.8 * vdd}
 
 * Output match and load
 xmatch OUT RFOUT VDD_PA VSS match_out
 rload RFOUT 0 50
 
-xdut IN OUT VG1 VG2 VDD_PA VSS pa_core
+xdut IN OUT VG1 VG2 VDD_PA VSS VSS_PA pa_core
 
 .options num_threads=1
 .control

@@ -49,16 +49,19 @@ $(BUILD)/gds/pa_core.gds: layout/pa_core.tcl
 	  $(abspath $<) >pa_core.log 2>&1 </dev/null
 	@test -s $@ || { cat $(@D)/pa_core.log; exit 1; }
 
-# Extract pa_core with Magic, then give its isolated p-well the kit's junction capacitance
+# Extract pa_core with Magic, give its isolated p-well the kit's junction capacitance,
+# then merge each transistor's fingers into one instance
 # Magic's rules give the well only 120 aF/um2, under half the junction's at its working bias.
+# Finger by finger, the 310 fingers of M1 and M2 make whole-circuit transients about 20 times slower.
 extraction: $(BUILD)/extracted/pa_core_well.spice
 
-$(BUILD)/extracted/pa_core_well.spice: $(BUILD)/gds/pa_core.gds $(BUILD)/netlist/pa_core_lvs.spice measure/well.py
+$(BUILD)/extracted/pa_core_well.spice: $(BUILD)/gds/pa_core.gds $(BUILD)/netlist/pa_core_lvs.spice measure/well.py measure/fingers.py
 	@mkdir -p $(@D)
 	@echo "extract pa_core"
 	@signoff extract signoff/pa_core.toml pa_core -D extraction= --to $(@D)/magic >$(@D)/pa_core.log 2>&1 \
 	  || { cat $(@D)/pa_core.log; exit 1; }
-	@$${PYTHON_EXE:-python3} -m measure.well $(BUILD)/gds/pa_core.gds $(@D)/magic/pa_core.spice >$@.new
+	@$${PYTHON_EXE:-python3} -m measure.well $(BUILD)/gds/pa_core.gds $(@D)/magic/pa_core.spice >$(@D)/pa_core_junction.spice
+	@$${PYTHON_EXE:-python3} -m measure.fingers $(BUILD)/netlist/pa_core_lvs.spice $(@D)/pa_core_junction.spice >$@.new
 	@mv $@.new $@
 
 # Picture the drawn core for the documents

@@ -125,7 +125,7 @@ def _key(model, gate, body, length, drain, source):
 
 
 def merge(netlist, schematic):
-    """The extracted netlist with each device's fingers as one instance and shorted dummies dropped.
+    """The extracted netlist with each device's fingers as one repeated finger and shorted dummies dropped.
 
     Returns the netlist and a count of (fingers merged, devices written, dummies dropped).
     """
@@ -206,16 +206,23 @@ def merge(netlist, schematic):
 
 
 def _instance(device, spelling):
-    """One instance line with the schematic's size and junctions on the extracted nets."""
+    """One finger repeated nf times, with the schematic's junctions shared among the fingers.
+
+    The kit's models pick their bin and scale their corner shifts by the width of
+    one instance, so a single instance of the whole width would not behave as the
+    drawn fingers do. One finger with m and mult of nf does, and mult scales its
+    mismatch with the whole area.
+    """
     size = device["size"]
+    count = round(size["nf"])
     nets = " ".join(spelling.get(net.lower(), net) for net in device["nets"])
     junctions = []
     for key in JUNCTIONS:
         if key not in device["parameters"]:
             raise FingerError(f"{device['name']} in the schematic has no {key}")
-        junctions.append(f"{key}={evaluate(device['parameters'][key], size):.6g}")
+        junctions.append(f"{key}={evaluate(device['parameters'][key], size) / count:.6g}")
     return (f"{device['name']} {nets} {device['model']} {' '.join(junctions)} "
-            f"w={size['w']:g} l={size['l']:g} nf={size['nf']:g}")
+            f"w={size['w'] / count:g} l={size['l']:g} nf=1 mult={count} m={count}")
 
 
 def main(argv):

@@ -57,14 +57,15 @@ def test_each_device_becomes_one_instance():
 def test_the_merged_sizes_are_the_schematics():
     _, _, devices = merged()
     m1 = parameters(devices["XM1"])
-    # nf 4 of 2 um: ad int(5/2) * 2 * 0.29, as int(6/2) * 2 * 0.29, pd 2 * 2 * 2.29, ps 2 * 3 * 2.29
-    assert (m1["w"], m1["l"], m1["nf"]) == (8, 0.15, 4)
-    assert m1["ad"] == pytest.approx(1.16) and m1["as"] == pytest.approx(1.74)
-    assert m1["pd"] == pytest.approx(9.16) and m1["ps"] == pytest.approx(13.74)
+    # nf 4 of 2 um: ad int(5/2) * 2 * 0.29, as int(6/2) * 2 * 0.29, pd 2 * 2 * 2.29, ps 2 * 3 * 2.29,
+    # each shared by the four fingers
+    assert (m1["w"], m1["l"], m1["nf"], m1["m"], m1["mult"]) == (2, 0.15, 1, 4, 4)
+    assert m1["ad"] == pytest.approx(1.16 / 4) and m1["as"] == pytest.approx(1.74 / 4)
+    assert m1["pd"] == pytest.approx(9.16 / 4) and m1["ps"] == pytest.approx(13.74 / 4)
     m2 = parameters(devices["XM2"])
     # nf 3 of 5 um: the drain takes two strips and the source two, ad = as = 2 * 5 * 0.29
-    assert (m2["w"], m2["nf"]) == (15, 3)
-    assert m2["ad"] == pytest.approx(2.9) and m2["as"] == pytest.approx(2.9)
+    assert (m2["w"], m2["nf"], m2["m"]) == (5, 1, 3)
+    assert m2["ad"] == pytest.approx(2.9 / 3) and m2["as"] == pytest.approx(2.9 / 3)
 
 
 def test_the_schematic_sets_drain_and_source_on_the_extracted_nets():

@@ -20,11 +20,19 @@ Each note records a design failure met while building wold-tx, with its cause an
 
 **Release pull-up fed from the mirror.** With IREF missing, the VG2 release node floated, so leakage could have released VG2 above an M1 that is off. A weak fixed pull-up that does not depend on IREF now holds it.
 
-**Enable surge.** In power-down IREF charges the cascode gates to VDDA, so at enable VG1 overshot to 1.08 V and I_Q reached 28 mA at ff_hot. The output-leg switches now close about 15 ns after the input leg.
+**Enable surge.** In power-down IREF charges the cascode gates to VDDA, so at enable VG1 overshot to 1.08 V and I_Q reached 28 mA at ff_hot. The output-leg switches now close about 6 ns after the input leg, once the input diode has pulled the gates down. VG1 now carries its bypass and the input match's 10 pF return as well, so it overshoots by less than 1 mV at ff_hot.
 
 **Thin oxide on VDDD.** The first enable gate used nfet_01v8 and pfet_01v8 at L 0.15. It leaked 107 nA from VDDD at ff_hot, and VDDD reaches 1.95 V, above the 1.8 V rating of those devices. The gate is now thick oxide at L 0.5.
 
-**Slow VG2 with a large bypass.** A 20 pF VG2 bypass behind a 22 kohm divider settles in about 2 us, four times the bias budget. The divider is now four 15 kohm units with a 10 pF bypass, which settles within 0.5 us.
+**Slow VG2 with a large bypass.** A 20 pF VG2 bypass behind a 22 kohm divider settles in about 2 us, four times the bias budget. The bypass is now about 11 pF in pa_core.
+
+**Slow start from the enable edge.** With the bypass in pa_core, VG2 reached 1 % of its final value 0.95 us after the enable edge at ss_cold, against 0.5 us. Three delays added up. The late-leg pull-up at L 4 took 30 to 100 ns at ss_cold to close the sink switches. VG1 charges its own 5.4 pF and, through R_G and the input coil, the 10 pF return of the input match, about 16 pF with 94 uA. The 15 kohm divider units gave VG2 11 kohm of source, a time constant of 160 ns with the bypass and M2's gate. The late pull-up is now L 1, the replica gives 133 uA, and the divider units are 5 kohm, so VG2 sees 3.7 kohm and a time constant of about 55 ns. VG2 and I_Q now settle within 0.39 us at ss_cold and 0.24 us at the fast corners. The divider draws 125 uA from VDD_PA at tt, and its switch is W 48 so that its on-resistance stays near 4 % of R_TOP.
+
+**Divider switch on without VDDA.** The hold driver ran from VDDA, so with VDDA off and VDD_PA on HOLD sat at 0 V and the divider-top PMOS conducted. VG2 rose to about 0.9 V over an M1 that was off, and the power stage drew about 100 uA. The hold driver's PMOS now hangs from VDD_PA, and its input RELEASE comes from VDDA. Without VDDA RELEASE is 0 V, so HOLD rises to VDD_PA, the divider opens and M_VG2_OFF holds VG2 at 0 V. With both supplies on and RELEASE high the PMOS sees no gate drive and draws nothing. Power-down current with VDDA off is 0.13 uA at tt.
+
+**Enable glitch on a fast VDDA ramp.** With PD high, a 10 ns VDDA ramp left SHIFT_N behind its weak pull-up, so the ENABLE driver saw a low input and ENABLE rose to about 2 V for a few ns. HOLD dipped, VG2 rose to 0.15 V at ss_cold and V_X went from 1.47 to 1.56 V. M_SHIFT_CAP, a W 4 / L 4 NMOS with its gate on VDDA, now couples SHIFT_N to VDDA, and ENABLE stays below 0.7 V on the same ramp.
+
+**Replica ratio under the sign-off settings.** The replica current was set from a current ratio of about 120 between M1 and M1R. A plain ngspice run gives about 114 at tt, but signoff starts ngspice with ngbehavior=hsa, and there the ratio is about 103. So 133 uA of replica current gives 13.9 mA of I_Q instead of 16 mA. Read I_Q from a signoff run, or start ngspice with the same start-up file. Each replica unit adds about 1.8 mA of I_Q at tt.
 
 **Kit sizes that stop ngspice.** nfet_g5v0d10v5 with a total width of 15 to 20 um at L 0.5 to 0.6 stops on a negative Pclm, and so do 5 um thick fingers at L 0.5. nfet_01v8 of 5 to 7 um at L 0.15 stops on a negative u0. These sizes are avoided.
 
@@ -43,5 +51,7 @@ Each note records a design failure met while building wold-tx, with its cause an
 ## Benches
 
 **Subcircuit parameters read as deck parameters.** The power-sweep post read the coil's local .param as a deck parameter and stopped on an unknown name. It now reads top-level parameters only.
+
+**Trapezoidal ringing read as current.** With VDDA at 0 V the trapezoidal integrator rang by about 0.7 uA on the VDDA source, and the average of the absolute supply currents read 0.8 uA where the real current was 0.11 uA. tx_idle now integrates with gear at second order, as tx_power does.
 
 **Waveform files of half a gigabyte.** Saving every node of the power sweep wrote 558 MB a run. The bench now saves only the nodes that the figures read, listed from the netlists by the stress code.

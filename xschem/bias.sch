@@ -288,98 +288,98 @@ N 4600 -510 4600 -570 {}
 N 5020 -730 5020 -800 {}
 N 5020 -700 5030 -700 {}
 N 5030 -700 5030 -800 {}
-N 5220 -730 5220 -800 {}
-N 5220 -700 5210 -700 {}
-N 5210 -700 5210 -800 {}
+N 5280 -730 5280 -800 {}
+N 5280 -700 5290 -700 {}
+N 5290 -700 5290 -800 {}
 N 5020 -670 5020 -640 {}
-N 5020 -640 5220 -640 {}
-N 5220 -640 5220 -670 {}
+N 5020 -640 5280 -640 {}
+N 5280 -640 5280 -670 {}
 N 5020 -640 5020 -330 {}
 N 5020 -270 5020 -220 {}
 N 5020 -220 5020 -180 {}
-N 5020 -220 4820 -220 {}
-N 4820 -220 4820 -180 {}
+N 5020 -220 4740 -220 {}
+N 4740 -220 4740 -180 {}
 N 5020 -120 5020 0 {}
-N 4820 -120 4820 0 {}
+N 4740 -120 4740 0 {}
 N 5020 -300 5030 -300 {}
 N 5030 -300 5030 -150 {}
 N 5030 -150 5030 0 {}
 N 5020 -150 5030 -150 {}
-N 4820 -150 4810 -150 {}
-N 4810 -150 4810 0 {}
-N 4860 -150 4920 -150 {}
-N 4920 -150 4980 -150 {}
-N 4600 -510 4920 -510 {}
-N 4920 -510 4920 -150 {}
+N 4740 -150 4730 -150 {}
+N 4730 -150 4730 0 {}
+N 4780 -150 4880 -150 {}
+N 4880 -150 4980 -150 {}
+N 4600 -510 4880 -510 {}
+N 4880 -510 4880 -150 {}
 N 4980 -300 4960 -300 {}
 N 4960 -300 4960 -1000 {}
 N 4980 -700 4970 -700 {}
 N 4970 -700 4970 -960 {}
-N 5260 -700 5280 -700 {}
-N 5280 -700 5280 0 {}
-N 5540 -730 5540 -800 {}
-N 5540 -700 5550 -700 {}
-N 5550 -700 5550 -800 {}
-N 5540 -270 5540 0 {}
-N 5540 -300 5550 -300 {}
-N 5550 -300 5550 0 {}
-N 5540 -670 5540 -500 {}
-N 5540 -500 5540 -330 {}
-N 5500 -700 5480 -700 {}
-N 5480 -700 5480 -640 {}
-N 5480 -640 5480 -300 {}
-N 5480 -300 5500 -300 {}
-N 5220 -640 5480 -640 {}
-N 5860 -730 5860 -850 {}
-N 5860 -700 5870 -700 {}
-N 5870 -700 5870 -850 {}
-N 5860 -270 5860 0 {}
-N 5860 -300 5870 -300 {}
-N 5870 -300 5870 0 {}
-N 5860 -670 5860 -450 {}
-N 5860 -450 5860 -330 {}
-N 5820 -700 5800 -700 {}
-N 5800 -700 5800 -500 {}
-N 5800 -500 5800 -300 {}
-N 5800 -300 5820 -300 {}
-N 5540 -500 5800 -500 {}
-N 6240 -730 6240 -850 {}
-N 6240 -700 6250 -700 {}
-N 6250 -700 6250 -850 {}
-N 6220 -600 6210 -600 {}
-N 6220 -500 6210 -500 {}
-N 6220 -400 6210 -400 {}
-N 6220 -300 6210 -300 {}
-N 6240 -670 6240 -650 {}
-N 6240 -650 6240 -630 {}
-N 6240 -570 6240 -550 {}
-N 6240 -550 6240 -530 {}
-N 6240 -470 6240 -450 {}
-N 6240 -450 6240 -430 {}
-N 6240 -370 6240 -350 {}
-N 6240 -350 6240 -330 {}
-N 6240 -270 6240 0 {}
-N 6210 -600 6210 -500 {}
-N 6210 -500 6210 -400 {}
-N 6210 -400 6210 -300 {}
-N 6210 -300 6210 0 {}
-N 5860 -450 6180 -450 {}
-N 6180 -450 6180 -700 {}
-N 6180 -700 6200 -700 {}
-N 6240 -550 6680 -550 {}
-N 6680 -550 6860 -550 {}
-N 6680 -330 6680 -550 {}
-N 6680 -270 6680 0 {}
-N 6680 -300 6690 -300 {}
-N 6690 -300 6690 0 {}
-N 6180 -450 6180 -50 {}
-N 6180 -50 6620 -50 {}
-N 6620 -50 6620 -300 {}
-N 6620 -300 6640 -300 {}
-N 5860 -850 5870 -850 {}
-N 5870 -850 6240 -850 {}
-N 6240 -850 6250 -850 {}
-N 6250 -850 6340 -850 {}
+N 5240 -700 5220 -700 {}
+N 5220 -700 5220 0 {}
+N 5620 -730 5620 -800 {}
+N 5620 -700 5630 -700 {}
+N 5630 -700 5630 -800 {}
+N 5620 -270 5620 0 {}
+N 5620 -300 5630 -300 {}
+N 5630 -300 5630 0 {}
+N 5620 -670 5620 -500 {}
+N 5620 -500 5620 -330 {}
+N 5580 -700 5560 -700 {}
+N 5560 -700 5560 -640 {}
+N 5560 -640 5560 -300 {}
+N 5560 -300 5580 -300 {}
+N 5280 -640 5560 -640 {}
+N 5940 -730 5940 -850 {}
+N 5940 -700 5950 -700 {}
+N 5950 -700 5950 -850 {}
+N 5940 -270 5940 0 {}
+N 5940 -300 5950 -300 {}
+N 5950 -300 5950 0 {}
+N 5940 -670 5940 -450 {}
+N 5940 -450 5940 -330 {}
+N 5900 -700 5880 -700 {}
+N 5880 -700 5880 -500 {}
+N 5880 -500 5880 -300 {}
+N 5880 -300 5900 -300 {}
+N 5620 -500 5880 -500 {}
+N 6320 -730 6320 -850 {}
+N 6320 -700 6330 -700 {}
+N 6330 -700 6330 -850 {}
+N 6300 -600 6290 -600 {}
+N 6300 -500 6290 -500 {}
+N 6300 -400 6290 -400 {}
+N 6300 -300 6290 -300 {}
+N 6320 -670 6320 -650 {}
+N 6320 -650 6320 -630 {}
+N 6320 -570 6320 -550 {}
+N 6320 -550 6320 -530 {}
+N 6320 -470 6320 -450 {}
+N 6320 -450 6320 -430 {}
+N 6320 -370 6320 -350 {}
+N 6320 -350 6320 -330 {}
+N 6320 -270 6320 0 {}
+N 6290 -600 6290 -500 {}
+N 6290 -500 6290 -400 {}
+N 6290 -400 6290 -300 {}
+N 6290 -300 6290 0 {}
+N 5940 -450 6260 -450 {}
+N 6260 -450 6260 -700 {}
+N 6260 -700 6280 -700 {}
+N 6320 -550 6760 -550 {}
+N 6760 -550 6940 -550 {}
+N 6760 -330 6760 -550 {}
+N 6760 -270 6760 0 {}
+N 6760 -300 6770 -300 {}
+N 6770 -300 6770 0 {}
+N 6260 -450 6260 -50 {}
+N 6260 -50 6700 -50 {}
+N 6700 -50 6700 -300 {}
+N 6700 -300 6720 -300 {}
+N 5940 -850 5950 -850 {}
+N 5950 -850 6320 -850 {}
+N 6320 -850 6330 -850 {}
+N 6330 -850 6420 -850 {}
 N -340 0 -120 0 {}
 N -120 0 20 0 {}
 N 20 0 30 0 {}
@@ -396,19 +396,19 @@ N 2140 0 2300 0 {}
 N 2300 0 2310 0 {}
 N 2310 0 4420 0 {}
 N 4420 0 4430 0 {}
-N 4430 0 4810 0 {}
-N 4810 0 4820 0 {}
-N 4820 0 5020 0 {}
+N 4430 0 4730 0 {}
+N 4730 0 4740 0 {}
+N 4740 0 5020 0 {}
 N 5020 0 5030 0 {}
-N 5030 0 5280 0 {}
-N 5280 0 5540 0 {}
-N 5540 0 5550 0 {}
-N 5550 0 5860 0 {}
-N 5860 0 5870 0 {}
-N 5870 0 6210 0 {}
-N 6210 0 6240 0 {}
-N 6240 0 6680 0 {}
-N 6680 0 6690 0 {}
+N 5030 0 5220 0 {}
+N 5220 0 5620 0 {}
+N 5620 0 5630 0 {}
+N 5630 0 5940 0 {}
+N 5940 0 5950 0 {}
+N 5950 0 6290 0 {}
+N 6290 0 6320 0 {}
+N 6320 0 6760 0 {}
+N 6760 0 6770 0 {}
 N -380 -800 1920 -800 {}
 N 1920 -800 1930 -800 {}
 N 1930 -800 2300 -800 {}
@@ -429,10 +429,10 @@ N 3850 -800 4080 -800 {}
 N 4080 -800 4090 -800 {}
 N 4090 -800 5020 -800 {}
 N 5020 -800 5030 -800 {}
-N 5030 -800 5210 -800 {}
-N 5210 -800 5220 -800 {}
-N 5220 -800 5540 -800 {}
-N 5540 -800 5550 -800 {}
+N 5030 -800 5280 -800 {}
+N 5280 -800 5290 -800 {}
+N 5290 -800 5620 -800 {}
+N 5620 -800 5630 -800 {}
 N 120 -1380 120 -1450 {}
 N 120 -1350 130 -1350 {}
 N 130 -1350 130 -1450 {}
@@ -613,7 +613,7 @@ C {ipin.sym} 560 -1520 1 0 {name=p2 lab=PD}
 C {ipin.sym} -150 -1250 0 0 {name=p3 lab=TEST_BIAS}
 C {ipin.sym} -150 -1090 0 0 {name=p4 lab=TEST_EN}
 C {opin.sym} 4600 -570 0 0 {name=p5 lab=VG1}
-C {opin.sym} 6860 -550 0 0 {name=p6 lab=VG2}
+C {opin.sym} 6940 -550 0 0 {name=p6 lab=VG2}
 C {iopin.sym} 400 -420 3 0 {name=p7 lab=SINK_DET}
 C {iopin.sym} 780 -420 3 0 {name=p8 lab=SINK_REP}
 C {iopin.sym} 1160 -420 3 0 {name=p9 lab=SINK_HI}
@@ -621,7 +621,7 @@ C {iopin.sym} 1540 -420 3 0 {name=p10 lab=SINK_LO}
 C {opin.sym} 5100 -960 0 0 {name=p11 lab=ENABLE}
 C {opin.sym} 2500 -1250 0 0 {name=p12 lab=DISABLE}
 C {iopin.sym} -380 -1500 0 1 {name=p13 lab=VDDA}
-C {iopin.sym} 6340 -850 0 0 {name=p14 lab=VDD_PA}
+C {iopin.sym} 6420 -850 0 0 {name=p14 lab=VDD_PA}
 C {iopin.sym} -150 -1450 0 1 {name=p15 lab=VDDD}
 C {iopin.sym} -340 0 0 1 {name=p16 lab=VSS}
 T {NMOS low-voltage cascode mirror and sinks} -40 40 0 0 0.35 0.35 {}
@@ -657,30 +657,32 @@ give 133 uA at tt, and each unit adds about 1.8 mA of I_Q.} 2580 -460 0 0 0.2 0.
 T {pulls VG1 down
 in power-down} 4510 -320 0 0 0.2 0.2 {}
 T {holds VG2 off
-in power-down} 5110 -745 0 0 0.2 0.2 {}
+in power-down} 5110 -685 0 0 0.2 0.2 {}
 T {weak pull-up sets
-the trip current} 5300 -745 0 0 0.2 0.2 {}
+the trip current} 5370 -685 0 0 0.2 0.2 {}
 T {shields the thin device} 5110 -320 0 0 0.2 0.2 {}
 T {M1R finger,
 sets the trip} 5110 -160 0 0 0.2 0.2 {}
-T {release buffer} 5630 -680 0 0 0.2 0.2 {}
-T {release buffer} 5630 -280 0 0 0.2 0.2 {}
+T {M1R finger,
+sets the trip} 4562 -160 0 0 0.2 0.2 {}
+T {release buffer} 5710 -680 0 0 0.2 0.2 {}
+T {release buffer} 5710 -280 0 0 0.2 0.2 {}
 T {hold driver on VDD_PA,
-high without VDDA} 5950 -680 0 0 0.2 0.2 {}
-T {hold driver} 5950 -280 0 0 0.2 0.2 {}
+high without VDDA} 6030 -680 0 0 0.2 0.2 {}
+T {hold driver} 6030 -280 0 0 0.2 0.2 {}
 T {divider switch, Ron
-about 4 % of R_TOP} 6330 -745 0 0 0.2 0.2 {}
+about 4 % of R_TOP} 6410 -745 0 0 0.2 0.2 {}
 T {divider unit, 5 kohm. VG2 sees 3.7 kohm
 and settles with its 11 pF bypass
-within 0.5 us of the enable edge} 6350 -620 0 0 0.2 0.2 {}
-T {divider unit, 5 kohm} 6350 -520 0 0 0.2 0.2 {}
-T {divider unit, 5 kohm} 6350 -420 0 0 0.2 0.2 {}
-T {divider unit, 5 kohm} 6350 -320 0 0 0.2 0.2 {}
+within 0.5 us of the enable edge} 6430 -620 0 0 0.2 0.2 {}
+T {divider unit, 5 kohm} 6430 -520 0 0 0.2 0.2 {}
+T {divider unit, 5 kohm} 6430 -420 0 0 0.2 0.2 {}
+T {divider unit, 5 kohm} 6430 -320 0 0 0.2 0.2 {}
 T {pulls VG2 down
-until released} 6770 -280 0 0 0.2 0.2 {}
+until released} 6850 -280 0 0 0.2 0.2 {}
 T {PMOS low-voltage cascode mirror into the replica M1R in pa_core} 1840 40 0 0 0.35 0.35 {}
 T {VG1 pull-down and the VG2 release once VG1 passes about 0.4 V} 4340 40 0 0 0.35 0.35 {}
-T {VG2 divider on VDD_PA} 6160 40 0 0 0.35 0.35 {}
+T {VG2 divider on VDD_PA} 6240 40 0 0 0.35 0.35 {}
 T {Enable gate on VDDD, BIAS_ON = not PD, or TEST_BIAS and TEST_EN} -300 -1620 0 0 0.35 0.35 {}
 T {Every gate device is W 1 / L 0.5, the least thick-oxide device, because VDDD reaches 1.95 V} -300 -1580 0 0 0.2 0.2 {}
 T {Level shifter to VDDA, off when VDDD is absent, and the enable drivers} 1000 -1620 0 0 0.35 0.35 {}
@@ -756,27 +758,27 @@ C {sky130_fd_pr/pfet_g5v0d10v5.sym} 4060 -600 0 0 {name=M_PC_REPLICA7 W=10.0 L=0
 C {lab_wire.sym} 2640 -650 0 0 {name=l18 sig_type=std_logic lab=PA_REPLICA}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 4400 -300 0 0 {name=M_VG1_OFF W=1.0 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 5000 -700 0 0 {name=M_RELEASE_OFF W=1.0 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 5240 -700 0 1 {name=M_RELEASE_PULLUP W=0.42 L=16.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 5260 -700 0 0 {name=M_RELEASE_PULLUP W=0.42 L=16.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 5000 -300 0 0 {name=M_RELEASE_CASCODE W=1.0 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 5000 -150 0 0 {name=M_RELEASE_SENSE1 W=2 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 4840 -150 0 1 {name=M_RELEASE_SENSE2 W=2 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 4760 -150 0 1 {name=M_RELEASE_SENSE2 W=2 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_wire.sym} 5020 -640 0 0 {name=l19 sig_type=std_logic lab=RELEASE_N}
 C {lab_wire.sym} 5020 -220 0 0 {name=l20 sig_type=std_logic lab=RELEASE_A}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 5520 -700 0 0 {name=M_RELEASE_INV_P W=2.0 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 5520 -300 0 0 {name=M_RELEASE_INV_N W=1.0 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 5840 -700 0 0 {name=M_HOLD_INV_P W=2.0 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 5840 -300 0 0 {name=M_HOLD_INV_N W=1.0 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
-C {lab_wire.sym} 5540 -500 0 0 {name=l21 sig_type=std_logic lab=RELEASE}
-C {lab_wire.sym} 5860 -450 0 0 {name=l22 sig_type=std_logic lab=HOLD}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 6220 -700 0 0 {name=M_DIVIDER_TOP W=48 L=0.5 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
-C {sky130_fd_pr/res_high_po.sym} 6240 -600 0 0 {name=R_TOP W=0.69 L=9.6 mult=1 model=res_high_po spiceprefix=X}
-C {sky130_fd_pr/res_high_po.sym} 6240 -500 0 0 {name=R_BOTTOM1 W=0.69 L=9.6 mult=1 model=res_high_po spiceprefix=X}
-C {sky130_fd_pr/res_high_po.sym} 6240 -400 0 0 {name=R_BOTTOM2 W=0.69 L=9.6 mult=1 model=res_high_po spiceprefix=X}
-C {sky130_fd_pr/res_high_po.sym} 6240 -300 0 0 {name=R_BOTTOM3 W=0.69 L=9.6 mult=1 model=res_high_po spiceprefix=X}
-C {lab_wire.sym} 6240 -650 0 0 {name=l23 sig_type=std_logic lab=DIVIDER_TOP}
-C {lab_wire.sym} 6240 -450 0 0 {name=l24 sig_type=std_logic lab=DIVIDER_MID}
-C {lab_wire.sym} 6240 -350 0 0 {name=l25 sig_type=std_logic lab=DIVIDER_LOW}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 6660 -300 0 0 {name=M_VG2_OFF W=1.0 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 5600 -700 0 0 {name=M_RELEASE_INV_P W=2.0 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 5600 -300 0 0 {name=M_RELEASE_INV_N W=1.0 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 5920 -700 0 0 {name=M_HOLD_INV_P W=2.0 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 5920 -300 0 0 {name=M_HOLD_INV_N W=1.0 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_wire.sym} 5620 -500 0 0 {name=l21 sig_type=std_logic lab=RELEASE}
+C {lab_wire.sym} 5940 -450 0 0 {name=l22 sig_type=std_logic lab=HOLD}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 6300 -700 0 0 {name=M_DIVIDER_TOP W=48 L=0.5 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} 6320 -600 0 0 {name=R_TOP W=0.69 L=9.6 mult=1 model=res_high_po spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} 6320 -500 0 0 {name=R_BOTTOM1 W=0.69 L=9.6 mult=1 model=res_high_po spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} 6320 -400 0 0 {name=R_BOTTOM2 W=0.69 L=9.6 mult=1 model=res_high_po spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} 6320 -300 0 0 {name=R_BOTTOM3 W=0.69 L=9.6 mult=1 model=res_high_po spiceprefix=X}
+C {lab_wire.sym} 6320 -650 0 0 {name=l23 sig_type=std_logic lab=DIVIDER_TOP}
+C {lab_wire.sym} 6320 -450 0 0 {name=l24 sig_type=std_logic lab=DIVIDER_MID}
+C {lab_wire.sym} 6320 -350 0 0 {name=l25 sig_type=std_logic lab=DIVIDER_LOW}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 6740 -300 0 0 {name=M_VG2_OFF W=1.0 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 100 -1350 0 0 {name=M_LOGIC_P1 W=1.0 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 300 -1350 0 0 {name=M_LOGIC_P2 W=1.0 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 300 -1200 0 0 {name=M_LOGIC_N1 W=1.0 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}

@@ -153,7 +153,7 @@ The first landed circuit was read as netlists, benches and measurement code, and
    * - 18
      - Every bench fed VDD_PA and VSS from ideal sources. With 0.2 nH on VSS, K fell to -0.70 at 3.7 GHz.
      - high
-     - M1, its replica, VG1's bypass and the snubber return on their own pin VSS_PA. M2's gate bypass and the output bypass return on VSS. The supply bypass is damped, R_G is lower and a 400 ohm snubber loads the drain above the band.
+     - M1, its replica, VG1's bypass and the snubber return on their own pin VSS_PA. M2's gate bypass and the output bypass return on VSS. The supply bypass is damped, R_G is lower and a 320 ohm snubber loads the drain above the band. Once drawn, M2's fingers add 174 fF from drain to source, and about 20 ohm in series with M1's gate restores K on the extracted core.
      - Every bench feeds the macro through benches/package.spice. tx_sparam takes ``k_min`` and ``delta_max`` as the worst of an ideal supply, the package, and the two VG2 route cases.
    * - 19
      - delta_max was 0.9986 to 0.9990 near 0.1 GHz at every corner.

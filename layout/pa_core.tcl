@@ -15,9 +15,10 @@ set c_vg1_rows 1
 set c_vg2_units 6
 set c_vg2_rows 2
 set r_g {2.85 0.8}        ;# width and length, um
+set r_in {4.0 1.65}
 set r_sb {0.69 7.4}
 set r_damp {16.5 1.65}
-set r_snub {2.0 2.5}
+set r_snub {2.85 1.6}
 set c_snub_side 6.0       ;# one MIM unit, um square
 
 # Finger and row pitch of the kit's generators
@@ -155,7 +156,13 @@ rect m1 [expr {$left1 - 0.72}] [expr {$hw1 + 0.14}] [expr {$right1 + 0.72}] [exp
 rect m1 [expr {$left1 - 0.72}] [expr {-$hw1 - 0.42}] [expr {$right1 + 0.72}] [expr {-$hw1 - 0.14}]
 rect m1 [expr {$left1 - 0.72}] [expr {-$hw1 - 0.42}] [expr {$left1 - 0.42}] [expr {$hw1 + 0.42}]
 rect m1 [expr {$right1 + 0.42}] [expr {-$hw1 - 0.42}] [expr {$right1 + 0.72}] [expr {$hw1 + 0.42}]
-port_label IN m1 [expr {$left1 - 0.72}] -0.3 [expr {$left1 - 0.42}] 0.3
+
+# R_IN left of the row, its right end on the strap ring and IN on its left end
+lassign $r_in rin_w rin_l
+set rin_x [expr {$left1 - 4.5}]
+place r_in sky130_fd_pr__res_generic_po $rin_x 0 [list w $rin_w l $rin_l guard 0] 90
+rect m1 [expr {$rin_x + 0.88}] -1.0 [expr {$left1 - 0.42}] 1.0
+port_label IN m1 [expr {$rin_x - 2.0}] -1.0 [expr {$rin_x - 0.88}] 1.0
 
 # Double the input straps on metal2
 foreach y [list [expr {$hw1 + 0.28}] [expr {-$hw1 - 0.28}]] {
@@ -272,16 +279,27 @@ set gate_top [expr {[line2 $m2_rows] + 0.115}]
 rect m1 [expr {$left2 - 0.735}] $gate_bottom [expr {$left2 - 0.435}] $gate_top
 
 # Connect sources and drains in columns: X on even strips, OUT on odd ones
+# Each net leaves the device on its own side, X below and OUT above, and no metal3
+# plane covers M2, because a plane over the other net's strips adds drain-source
+# capacitance that makes the cascode unstable.
+set exit_in 0.9           ;# from the outer gate line to the edge of a metal3 plane
+set exit_out 1.8          ;# from the outer gate line to the end of a strip
 for {set k 0} {$k <= $m2_per_row} {incr k} {
     set x [strip2 $k]
-    rect m2 [expr {$x - 0.18}] [expr {[line2 0] + 0.275}] [expr {$x + 0.18}] [expr {[line2 $m2_rows] - 0.275}]
+    if {$k % 2 == 0} {
+        set bottom [expr {[line2 0] - $exit_out}]
+        set top [expr {[line2 $m2_rows] - 0.275}]
+        rect via2 [expr {$x - 0.14}] [expr {$bottom + 0.1}] [expr {$x + 0.14}] [expr {[line2 0] - $exit_in - 0.1}]
+    } else {
+        set bottom [expr {[line2 0] + 0.275}]
+        set top [expr {[line2 $m2_rows] + $exit_out}]
+        rect via2 [expr {$x - 0.14}] [expr {[line2 $m2_rows] + $exit_in + 0.1}] [expr {$x + 0.14}] [expr {$top - 0.1}]
+    }
+    rect m2 [expr {$x - 0.18}] $bottom [expr {$x + 0.18}] $top
     for {set r 0} {$r < $m2_rows} {incr r} {
         set y1 [expr {[line2 $r] + 0.275}]
         set y2 [expr {[line2 [expr {$r + 1}]] - 0.275}]
         rect via1 [expr {$x - 0.13}] [expr {$y1 + 0.03}] [expr {$x + 0.13}] [expr {$y2 - 0.03}]
-        if {($k % 2 == 0) == ($r < $m2_rows / 2)} {
-            rect via2 [expr {$x - 0.14}] [expr {$y1 + 0.1}] [expr {$x + 0.14}] [expr {$y2 - 0.1}]
-        }
     }
 }
 
@@ -339,9 +357,9 @@ set c_snub [place c_snub sky130_fd_pr__cap_mim_m3_1 $cs_x $rsn_y [list w $c_snub
 lappend pads [list $rsn_out $rsn_y 3] [list $rsn_snub $rsn_y 4]
 rect m4 [expr {$rsn_snub - 0.95}] [expr {$rsn_y - 0.85}] [expr {$cs_x - $c_snub_side / 2.0 + 1.0}] [expr {$rsn_y + 0.85}]
 
-# Metal3 planes: VSS_PA below M1's centre line and up to C_SNUB, X between M1 and M2's centre line, OUT above
+# Metal3 planes: VSS_PA below M1's centre line and up to C_SNUB, X between M1 and M2, OUT above M2
 # VSS takes only C_VG2's bottom plates, on a plane of its own, so that no VSS shape taps the substrate.
-set x_top [expr {$m2_y - 0.2}]
+set x_top [expr {[line2 0] - $exit_in}]
 set vss_right [expr {$right1 + 1.0}]
 rect m3 [expr {$left1 - 1.0}] [lindex $c_vg1 1] [lindex $c_snub 2] -0.2
 rect m3 [lindex $c_vg1 0] [lindex $c_vg1 1] [lindex $c_vg1 2] [lindex $c_vg1 3]
@@ -350,8 +368,9 @@ rect m3 [lindex $c_vg2 0] [lindex $c_vg2 1] [lindex $c_vg2 2] [lindex $c_vg2 3]
 rect m3 [expr {$left1 - 1.0}] 0.2 $vss_right [expr {[lindex $dnw 1] - 1.0}]
 rect m3 [expr {[lindex $dnw 0] - 0.5}] [expr {[lindex $dnw 1] - 1.0}] [expr {$rsb_x + 1.0}] $x_top
 rect m3 [expr {$rsb_x - 1.0}] [expr {[lindex $dnw 1] - 1.0}] [expr {$rsb_x + 1.0}] [expr {$rsb_top + 0.5}]
-rect m3 [expr {[lindex $dnw 0] - 0.5}] [expr {$m2_y + 0.2}] [expr {[lindex $dnw 2] + 0.5}] [expr {[lindex $dnw 3] + 3.0}]
+rect m3 [expr {[lindex $dnw 0] - 0.5}] [expr {[line2 $m2_rows] + $exit_in}] [expr {[lindex $dnw 2] + 0.5}] [expr {[lindex $dnw 3] + 3.0}]
 rect m3 [lindex $dnw 2] [expr {$rsn_y - 0.85}] [expr {$rsn_out + 0.95}] [expr {$rsn_y + 0.85}]
+rect m3 [lindex $dnw 2] [expr {$rsn_y - 0.85}] [expr {[lindex $dnw 2] + 1.0}] [expr {[line2 $m2_rows] + $exit_in + 1.0}]
 
 # Clear metal3 around the VG1 stacks
 hole m3 [expr {$vg1_x - 0.7}] [expr {$vg1_y - 0.7}] [expr {$vg1_x + 0.7}] [expr {max(-0.2, $vg1_y + 0.7)}]

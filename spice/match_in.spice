@@ -4,10 +4,10 @@
 .subckt match_in RFIN GATE VSS
 
 * Block DC with the series arm
-XCS RFIN GATE sky130_fd_pr__cap_mim_m3_1 W=19.56 L=19.56 MF=1 m=1
+XCS RFIN GATE sky130_fd_pr__cap_mim_m3_1 W=22 L=22 MF=1 m=1
 
 * Resonate the gate with the shunt coil
-XLS GATE GROUND_RETURN coil inductance=5.05n
+XLS GATE GROUND_RETURN coil inductance=5.3n
 
 * Ground the coil for RF only
 * The coil must not pull the gate to VSS, because the gate sits at VG1.

@@ -17,7 +17,8 @@ N 20 30 20 100 {lab=VSS_PA}
 N 20 0 60 0 {lab=VSS_PA}
 N 60 0 60 100 {lab=VSS_PA}
 N -640 100 420 100 {lab=VSS_PA}
-N -260 0 -20 0 {lab=IN}
+N -300 0 -270 0 {lab=IN}
+N -210 0 -20 0 {lab=GATE}
 N -640 -60 -160 -60 {lab=VG1}
 N -400 -60 -400 -20 {lab=VG1}
 N -400 40 -400 100 {lab=VSS_PA}
@@ -44,7 +45,7 @@ N 160 -100 20 -100 {lab=X}
 N 140 -150 120 -150 {lab=VSS_PA}
 N 120 -150 120 100 {lab=VSS_PA}
 T {Cascode power core} -640 -480 0 0 0.5 0.5 {}
-C {ipin.sym} -260 0 0 0 {name=p1 lab=IN}
+C {ipin.sym} -300 0 0 0 {name=p1 lab=IN}
 C {opin.sym} 20 -360 0 0 {name=p2 lab=OUT}
 C {ipin.sym} -640 -60 0 0 {name=p3 lab=VG1}
 C {ipin.sym} -640 -200 0 0 {name=p4 lab=VG2}
@@ -100,6 +101,13 @@ model=res_high_po
 spiceprefix=X
 mult=1}
 T {R_G about 150 ohm: its loss at the gate keeps K above 1.2 in the band} -150 -120 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_generic_po.sym} -240 0 1 0 {name=R_IN
+W=4
+L=1.65
+model=res_generic_po
+spiceprefix=X
+mult=1}
+T {R_IN about 20 ohm in series with the gate: loss above the band, where the drawn M2 feeds OUT back to X through 0.17 pF} -330 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} -400 10 0 0 {name=C_VG1
 W=30
 L=30
@@ -122,8 +130,8 @@ model=cap_mim_m3_1
 spiceprefix=X}
 T {C_VG2 six 30 um units, about 11 pF, returned to the quiet VSS: a return on VSS_PA puts its bond wire in the gate} -280 -310 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 400 -310 0 0 {name=R_SNUB
-W=2
-L=2.5
+W=2.85
+L=1.6
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -133,7 +141,7 @@ L=6
 MF=1
 model=cap_mim_m3_1
 spiceprefix=X}
-T {R_SNUB and C_SNUB about 400 ohm and 0.1 pF: loss above the band for K, 0.2 dB of output at 2.44 GHz} 420 -300 0 0 0.2 0.2 {}
+T {R_SNUB and C_SNUB about 320 ohm and 0.1 pF: loss above the band for K, 0.3 dB of output at 2.44 GHz} 420 -300 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 160 -150 0 0 {name=R_SB
 W=0.69
 L=7.4
@@ -165,3 +173,4 @@ C {lab_wire.sym} 20 -130 0 0 {name=l1 sig_type=std_logic lab=X}
 C {lab_wire.sym} 220 -200 0 0 {name=l2 sig_type=std_logic lab=BODY}
 C {lab_wire.sym} -300 -260 0 0 {name=l3 sig_type=std_logic lab=VG2_BYPASS}
 C {lab_wire.sym} 400 -280 0 0 {name=l4 sig_type=std_logic lab=SNUB}
+C {lab_wire.sym} -100 0 0 0 {name=l5 sig_type=std_logic lab=GATE}

@@ -18,6 +18,8 @@ Each note records a design failure met while building wold-tx, with its cause an
 
 **A resistive cascode gate loses compression.** About 100 ohm in series with VG2's bypass lifted K above 1.2 in a stand-alone deck of the core, but OP1dB at ss_hot fell from 7.4 to 2.9 dBm, because the gate followed the drain through Cgd at large swing. R_DAMP is about 5 ohm, and K comes from the ground split, a lower R_G and the drain snubber instead.
 
+**Unstable once drawn.** The extracted core had K of 0.30 at 7.5 GHz with an ideal supply at tt, against 2.69 for its schematic. Taking the extracted capacitors out one group at a time showed the cause, 224 fF from OUT to X. Above the band M2's drain-to-source capacitance feeds the drain back to X, which M2 amplifies back onto the drain, so the output conductance turns negative. The high-pass matches let the gain reach there. About 50 fF came from the metal3 planes of X and OUT, which covered the other net's strips over M2. Each net now leaves M2 on its own side and no plane covers the device, which leaves 174 fF in the fingers themselves and K at 0.56. R_IN, about 20 ohm in series with M1's gate, adds loss above the band where the gate is mostly capacitive, and R_SNUB went from about 600 to 320 ohm, which loads the drain more above the band and less at 2.44 GHz, because C_SNUB's reactance there is larger than either. K is then at least 1.23 at every corner on the extracted core, for 0.3 dB of gain at tt. OP1dB at ss_hot is 8.66 dBm on the extracted core against 9.19 dBm on the schematic before, short of the 9 dBm aimed at, and PAE there is 16.4 %. R_IN moved the input match, so S11 at ff_cold was -7.7 dB. The input coil is now 5.3 nH and the series capacitor 22 um square, and S11 is below -13 dB at every corner.
+
 **Supply resonance in the output match.** The 10 pF supply bypass with the 1 nH bond wire resonates near 1.6 GHz, and |S22| reached 1.13 near 1.9 GHz. A second bypass of about 11 pF behind about 10 ohm, the wire's characteristic impedance with the bypass, damps it.
 
 **Delta near 1 at 0.1 GHz.** Both matches are high-pass, so both ports reflect fully below the band and delta was 0.999. A 2 kohm res_high_po load on each DC-blocked port brings delta to about 0.92 for 0.1 dB of loss at 2.44 GHz.

@@ -324,10 +324,6 @@ C {lab_pin.sym} 240 0 0 0 {name=l200 sig_type=std_logic lab=DISABLE}
 C {lab_pin.sym} 280 30 0 0 {name=l201 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 280 0 0 0 {name=l202 sig_type=std_logic lab=VSS}
 T {pulls VG1 down in power-down} 300 40 0 0 0.2 0.2 {}
-C {capa.sym} 1040 0 0 0 {name=C_WIRE_VG1 value=30f m=1}
-C {lab_pin.sym} 1040 -30 0 0 {name=l208 sig_type=std_logic lab=VG1}
-C {lab_pin.sym} 1040 30 0 0 {name=l209 sig_type=std_logic lab=VSS}
-T {estimated wire load} 1080 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2080 400 0 0 {name=M_RELEASE_SENSE1 W=2 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2100 370 0 0 {name=l212 sig_type=std_logic lab=RELEASE_A}
 C {lab_pin.sym} 2060 400 0 0 {name=l213 sig_type=std_logic lab=VG1}
@@ -410,34 +406,6 @@ C {lab_pin.sym} 1020 800 0 0 {name=l262 sig_type=std_logic lab=HOLD}
 C {lab_pin.sym} 1060 830 0 0 {name=l263 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1060 800 0 0 {name=l264 sig_type=std_logic lab=VSS}
 T {pulls VG2 down until released} 1080 840 0 0 0.2 0.2 {}
-C {capa.sym} 1560 800 0 0 {name=C_WIRE_VG2 value=30f m=1}
-C {lab_pin.sym} 1560 770 0 0 {name=l267 sig_type=std_logic lab=VG2}
-C {lab_pin.sym} 1560 830 0 0 {name=l268 sig_type=std_logic lab=VSS}
-T {estimated wire load} 1600 840 0 0 0.2 0.2 {}
-C {capa.sym} 2340 800 0 0 {name=C_WIRE_IREF value=50f m=1}
-C {lab_pin.sym} 2340 770 0 0 {name=l269 sig_type=std_logic lab=IREF}
-C {lab_pin.sym} 2340 830 0 0 {name=l270 sig_type=std_logic lab=VSS}
-T {estimated wire load} 2380 840 0 0 0.2 0.2 {}
-C {capa.sym} 2600 800 0 0 {name=C_WIRE_NB value=20f m=1}
-C {lab_pin.sym} 2600 770 0 0 {name=l271 sig_type=std_logic lab=NB}
-C {lab_pin.sym} 2600 830 0 0 {name=l272 sig_type=std_logic lab=VSS}
-T {estimated wire load} 2640 840 0 0 0.2 0.2 {}
-C {capa.sym} 2860 800 0 0 {name=C_WIRE_PB value=20f m=1}
-C {lab_pin.sym} 2860 770 0 0 {name=l273 sig_type=std_logic lab=PB}
-C {lab_pin.sym} 2860 830 0 0 {name=l274 sig_type=std_logic lab=VSS}
-T {estimated wire load} 2900 840 0 0 0.2 0.2 {}
-C {capa.sym} 3120 800 0 0 {name=C_WIRE_ENABLE_LATE value=20f m=1}
-C {lab_pin.sym} 3120 770 0 0 {name=l275 sig_type=std_logic lab=ENABLE_LATE}
-C {lab_pin.sym} 3120 830 0 0 {name=l276 sig_type=std_logic lab=VSS}
-T {estimated wire load} 3160 840 0 0 0.2 0.2 {}
-C {capa.sym} 1820 800 0 0 {name=C_WIRE_ENABLE value=20f m=1}
-C {lab_pin.sym} 1820 770 0 0 {name=l277 sig_type=std_logic lab=ENABLE}
-C {lab_pin.sym} 1820 830 0 0 {name=l278 sig_type=std_logic lab=VSS}
-T {estimated wire load} 1860 840 0 0 0.2 0.2 {}
-C {capa.sym} 2080 800 0 0 {name=C_WIRE_DISABLE value=20f m=1}
-C {lab_pin.sym} 2080 770 0 0 {name=l279 sig_type=std_logic lab=DISABLE}
-C {lab_pin.sym} 2080 830 0 0 {name=l280 sig_type=std_logic lab=VSS}
-T {estimated wire load} 2120 840 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 780 1000 0 0 {name=R_BOTTOM3 W=0.35 L=14.5 mult=1 model=res_high_po spiceprefix=X}
 C {lab_pin.sym} 780 970 0 0 {name=l400 sig_type=std_logic lab=DIVIDER_LOW}
 C {lab_pin.sym} 780 1030 0 0 {name=l401 sig_type=std_logic lab=VSS}

@@ -1,15 +1,20 @@
 # wold-tx build
 
 PDK_ROOT ?= /opt/pdk
+PYTHON_EXE ?= python3
 XSCHEMRC := xschem/xschemrc
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 BUILD := build
 
 LEAVES := pa_core pa_core_bodytied bias detector comparator test_mux
 NETLISTS := $(LEAVES:%=$(BUILD)/netlist/%.spice)
+DRAWN := bias
+LAYOUTS := $(DRAWN:%=$(BUILD)/gds/%.gds)
+CONFIGS := signoff/wold_tx.toml $(DRAWN:%=signoff/%.toml)
 
-.PHONY: all netlists rtl unit signoff test main clean
+.PHONY: all netlists layouts picture rtl unit signoff test main clean
 
-all: netlists rtl $(BUILD)/stress_nodes.spice $(BUILD)/tx_top_windows.spice
+all: netlists layouts rtl $(BUILD)/stress_nodes.spice $(BUILD)/tx_top_windows.spice
 
 netlists: $(NETLISTS)
 
@@ -21,6 +26,21 @@ $(BUILD)/netlist/%.spice: xschem/%.sch $(XSCHEMRC)
 	@xschem -n -s -q -x --rcfile $(abspath $(XSCHEMRC)) --tcl 'set top_is_subckt 1; set undo_type memory' \
 	  -o $(abspath $(@D)) -N $(@F) $(abspath $<) >$(BUILD)/netlist/$*.log 2>&1
 	@test -s $@ || { cat $(BUILD)/netlist/$*.log; exit 1; }
+
+# Draw a block with the kit's device generators in Magic
+layouts: $(LAYOUTS)
+
+$(BUILD)/gds/%.gds: layout/%.tcl
+	@mkdir -p $(@D)
+	@rm -f $@
+	@echo "layout $*"
+	@cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath $<) </dev/null >$*.log 2>&1
+	@grep "^$*:" $(@D)/$*.log
+	@test -s $@ || { cat $(@D)/$*.log; exit 1; }
+
+# Redraw the committed picture of the bias layout
+picture: $(BUILD)/gds/bias.gds
+	@$(PYTHON_EXE) layout/picture.py $< doc/bias_layout.png 640
 
 # List the nodes that the stress figure reads
 $(BUILD)/stress_nodes.spice: $(NETLISTS) $(wildcard spice/*.spice) measure/stress.py
@@ -50,7 +70,7 @@ unit:
 
 # Run every sign-off check and show what is still open
 signoff: all
-	@status=0; signoff run signoff/wold_tx.toml || status=$$?; \
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=$$?; done; \
 	echo "open items (signoff/pending):"; cat signoff/pending; exit $$status
 
 test: unit signoff

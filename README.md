@@ -61,7 +61,7 @@ The tester holds PD high and raises TEST_EN. The sequencer requests bias with TE
 
 ## Running it
 
-You need the machine's tools: ngspice 45, xschem, Icarus Verilog, the SKY130 kit under PDK_ROOT, Python 3 with NumPy and pytest, and `signoff`, the sign-off command installed on this machine. The project uses `signoff` as its sign-off tool and writes no check of its own for what it judges. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list in signoff/pending.
+You need the machine's tools: ngspice 45, xschem, Magic, Icarus Verilog, the SKY130 kit under PDK_ROOT, Python 3 with NumPy and pytest, and `signoff`, the sign-off command installed on this machine. The project uses `signoff` as its sign-off tool and writes no check of its own for what it judges. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list in signoff/pending.
 
 Run the whole circuit at the typical corner, started by the sequencer, and print its figures:
 
@@ -69,10 +69,43 @@ Run the whole circuit at the typical corner, started by the sequencer, and print
 make main
 ```
 
-Run the tests, which build the netlists and the sequencer, test the measurement code and the sequencer, run `signoff run signoff/wold_tx.toml` whole and print signoff/pending:
+Run the tests, which build the netlists, the layouts and the sequencer, test the measurement code and the sequencer, run `signoff run` whole on signoff/wold_tx.toml and signoff/bias.toml and print signoff/pending:
 
 ```
 make test
+```
+
+## Bias layout
+
+The bias block is drawn by layout/bias.tcl, a Magic script that places the kit's own device generators in bands and joins them with straight wires. Each band has a tap strip below its devices and a channel of second-metal tracks above them, one track for each net. Nets that leave their band, and every port, run on third-metal trunks at the right edge, where the ports are labelled. The NMOS mirror and its cascodes, and the PMOS mirror with its replica leg, are split into equal units that are interdigitated about the centre of their band with a dummy at each end. The devices, their sizes and terminals, and the order of the units stand in two tables at the top of the script, so a change to the circuit is made there.
+
+![Bias layout](doc/bias_layout.png)
+
+Draw the layout into build/gds/bias.gds and sign it off with DRC in KLayout and Magic, LVS in netgen and the start bench on the extracted netlist:
+
+```
+make layouts
+signoff run signoff/bias.toml
+```
+
+The start bench, benches/bias_start.sp, lowers PD at 0.2 us and loads VG1 with the replica diode, gate network and bypass of pa_core, and VG2 with the damped bypass and M2's gate. The figures below come from the extracted layout at the five corners.
+
+| Figure | Limit | Worst figure | Where |
+|---|---|---|---|
+| Cell area | | 14,534 um2 (128.7 um x 112.8 um) | |
+| Wiring capacitance | | 1,534 fF | |
+| DRC, KLayout and Magic | no error | no error | |
+| LVS, netgen | match | 65 devices and 16 ports match | |
+| IREF pin voltage, settled (iref_compliance) | at most 1.3 V | 1.094 V | ss_cold |
+| Replica current into M1R | | 94.8 to 96.0 uA | ss_cold, ff_hot |
+| VG2 within 1 % of its final value, from the PD edge | 1.0 us | 1.02 us | ss_hot |
+
+VG2 settles in 0.82 us at tt and 1.02 us at ss_hot after extraction, against 0.77 us and 0.95 us on the schematic. The release of VG2 comes about 0.07 us later on the extracted layout, because the mirror nodes carry more wiring than the estimates (NB 149 fF, IREF 107 fF, PB 76 fF). The settling limit of the bias has no row yet.
+
+Redraw the picture after a change to the layout:
+
+```
+make picture
 ```
 
 ## Layout of the repository
@@ -82,8 +115,9 @@ make test
 | xschem | Leaf schematics: pa_core, pa_core_bodytied, bias, detector, comparator, test_mux |
 | spice | Levels above the leaves: coil, match_in, match_out, well_junction, test_sequencer, wold_tx |
 | rtl | The test sequencer in SystemVerilog and its co-simulation wrapper |
-| benches | ngspice decks: tx_power, tx_sparam, tx_idle, tx_top |
+| benches | ngspice decks: tx_power, tx_sparam, tx_idle, tx_top, and bias_start for the bias block alone |
+| layout | Magic script of the bias layout and the script that draws its picture |
 | measure | Measurement code that the benches call: compression, stability, stress, detector law |
 | tests | Tests of the measurement code and the sequencer's unit bench |
-| signoff | The sign-off configuration, the locked limits and the pending list |
+| signoff | The sign-off configurations (wold_tx, and bias for the drawn bias block), the locked limits and the pending list |
 | doc | Design review table and design notes |

@@ -225,6 +225,14 @@ foreach {name model w l nf drain gate source} $devices {
     set device($name) [list $model $w $l $nf $drain $gate $source]
 }
 
+# Check that the bands hold every device
+set listed [concat {*}[lmap band $bands {concat {*}[lmap segment $band {lindex $segment 2}]}]]
+foreach name [array names device] {
+    if {$name ni $listed} {
+        error "bias: $name is in no band"
+    }
+}
+
 # Place the bands
 set y [grid 1.0]
 set right_edge 0
@@ -442,7 +450,9 @@ dict for {net x} $trunks {
     }
 }
 
-# Write the layout before the check, which changes the output style
+# Write the layout before the check
+# Loading Magic's full rules switches the output style to one that drops the
+# poly-resistor implant, so the GDS must be written first.
 select top cell
 lassign [box values] x0 y0 x1 y1
 puts [format "bias: cell is %.2f um x %.2f um" [expr {($x1 - $x0) * 0.005}] [expr {($y1 - $y0) * 0.005}]]

@@ -1,22 +1,37 @@
 # wold-tx build
 
 PDK_ROOT ?= /opt/pdk
-PYTHON_EXE ?= python3
 XSCHEMRC := xschem/xschemrc
-MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 BUILD := build
+
+# Python environment of the measurement code
+# A Debian-managed python3 refuses pip, so NumPy and pytest live in a venv, and
+# its bin folder leads PATH so that the benches' post scripts find them too.
+VENV := $(BUILD)/venv
+export PATH := $(abspath $(VENV))/bin:$(PATH)
 
 LEAVES := pa_core pa_core_bodytied bias detector comparator test_mux
 NETLISTS := $(LEAVES:%=$(BUILD)/netlist/%.spice)
-DRAWN := bias
+LVS_NETLISTS := $(BUILD)/netlist/pa_core_lvs.spice
+DRAWN := pa_core bias
 LAYOUTS := $(DRAWN:%=$(BUILD)/gds/%.gds)
+PICTURES := $(DRAWN:%=doc/%_layout.png)
 CONFIGS := signoff/wold_tx.toml $(DRAWN:%=signoff/%.toml)
 
-.PHONY: all netlists layouts picture rtl unit signoff test main clean
+.PHONY: all netlists layout extraction picture rtl unit signoff test main clean venv crossings
 
-all: netlists layouts rtl $(BUILD)/stress_nodes.spice $(BUILD)/tx_top_windows.spice
+all: venv netlists layout extraction rtl $(BUILD)/stress_nodes.spice $(BUILD)/tx_top_windows.spice
 
-netlists: $(NETLISTS)
+# Make the venv once
+venv: $(VENV)/installed
+
+$(VENV)/installed:
+	@echo "make Python venv in $(VENV)"
+	@python3 -m venv $(VENV)
+	@$(VENV)/bin/python -m pip install --quiet --disable-pip-version-check numpy pytest
+	@touch $@
+
+netlists: $(NETLISTS) $(LVS_NETLISTS)
 
 # Netlist one xschem leaf as a subcircuit
 # xschem exits 1 with no netlist when HOME lacks .xschem, so the folder is made first.
@@ -27,20 +42,46 @@ $(BUILD)/netlist/%.spice: xschem/%.sch $(XSCHEMRC)
 	  -o $(abspath $(@D)) -N $(@F) $(abspath $<) >$(BUILD)/netlist/$*.log 2>&1
 	@test -s $@ || { cat $(BUILD)/netlist/$*.log; exit 1; }
 
-# Draw a block with the kit's device generators in Magic
-layouts: $(LAYOUTS)
+# Draw each block with the kit's generators
+layout: $(LAYOUTS)
 
 $(BUILD)/gds/%.gds: layout/%.tcl
 	@mkdir -p $(@D)
 	@rm -f $@
-	@echo "layout $*"
-	@cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath $<) </dev/null >$*.log 2>&1
+	@echo "draw $*"
+	@cd $(@D) && magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc \
+	  $(abspath $<) >$*.log 2>&1 </dev/null
 	@grep "^$*:" $(@D)/$*.log
 	@test -s $@ || { cat $(@D)/$*.log; exit 1; }
 
-# Redraw the committed picture of the bias layout
-picture: $(BUILD)/gds/bias.gds
-	@$(PYTHON_EXE) layout/picture.py $< doc/bias_layout.png 640
+# Extract pa_core with Magic, give its isolated p-well the kit's junction capacitance,
+# then merge each transistor's fingers into one instance
+# Magic's rules give the well only 120 aF/um2, under half the junction's at its working bias.
+# Finger by finger, the 310 fingers of M1 and M2 make whole-circuit transients about 20 times slower.
+extraction: $(BUILD)/extracted/pa_core_well.spice
+
+$(BUILD)/extracted/pa_core_well.spice: $(BUILD)/gds/pa_core.gds $(BUILD)/netlist/pa_core_lvs.spice measure/well.py measure/fingers.py
+	@mkdir -p $(@D)
+	@echo "extract pa_core"
+	@signoff extract signoff/pa_core.toml pa_core -D extraction= --to $(@D)/magic >$(@D)/pa_core.log 2>&1 \
+	  || { cat $(@D)/pa_core.log; exit 1; }
+	@$${PYTHON_EXE:-python3} -m measure.well $(BUILD)/gds/pa_core.gds $(@D)/magic/pa_core.spice >$(@D)/pa_core_junction.spice
+	@$${PYTHON_EXE:-python3} -m measure.fingers $(BUILD)/netlist/pa_core_lvs.spice $(@D)/pa_core_junction.spice >$@.new
+	@mv $@.new $@
+
+# Picture the drawn blocks for the documents
+picture: $(PICTURES)
+
+doc/%_layout.png: $(BUILD)/gds/%.gds layout/picture.py
+	$${PYTHON_EXE:-python3} layout/picture.py $< $@
+
+# Netlist pa_core for LVS without its well junction, which stands in for a parasitic
+$(BUILD)/netlist/pa_core_lvs.spice: xschem/pa_core.sch $(XSCHEMRC)
+	@mkdir -p $(@D) $(HOME)/.xschem
+	@echo "netlist pa_core for LVS"
+	@xschem -n -s -q -x --rcfile $(abspath $(XSCHEMRC)) --tcl 'set top_is_subckt 1; set undo_type memory; set lvs_ignore 1' \
+	  -o $(abspath $(@D)) -N $(@F) $(abspath $<) >$(BUILD)/netlist/pa_core_lvs.log 2>&1
+	@test -s $@ || { cat $(BUILD)/netlist/pa_core_lvs.log; exit 1; }
 
 # List the nodes that the stress figure reads
 $(BUILD)/stress_nodes.spice: $(NETLISTS) $(wildcard spice/*.spice) measure/stress.py
@@ -65,7 +106,7 @@ $(BUILD)/rtl/test_sequencer.vvp: rtl/test_sequencer.sv rtl/test_sequencer_cosim.
 	@iverilog -g2012 -o $@ $^
 
 # Test the measurement code
-unit:
+unit: venv
 	python3 -m pytest -q tests
 
 # Run every sign-off check and show what is still open
@@ -78,6 +119,10 @@ test: unit signoff
 # Run the whole circuit at the typical corner
 main: all
 	signoff sim signoff/wold_tx.toml tx_top --corner tt
+
+# Run every block's bench at the crossing corners, outside CI
+crossings: all
+	python3 -m measure.crossings --config crossings/wold_tx_crossings.toml --record crossings/record.md
 
 clean:
 	rm -rf $(BUILD)

@@ -84,7 +84,7 @@ The bias block is drawn by layout/bias.tcl, a Magic script that places the kit's
 Draw the layout into build/gds/bias.gds and sign it off with DRC in KLayout and Magic, LVS in netgen and the start bench on the extracted netlist:
 
 ```
-make layouts
+make layout
 signoff run signoff/bias.toml
 ```
 

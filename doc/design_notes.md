@@ -14,17 +14,35 @@ Each note records a design failure met while building wold-tx, with its cause an
 
 **Replica ratio set by model bins.** ngspice picks the bin of nfet_01v8 from the total width, so M1 (W 220, nf 110) and the replica M1R (W 2, nf 1) fall in different bins, and the current ratio is about 120 instead of 110 at tt and up to 160 at ff_cold. The replica current was trimmed to 94 uA for I_Q near 11 mA at tt. The spread over corners is left to the I_Q figure of tx_idle.
 
+**Unstable in the package.** With VDD_PA through 1 nH and each ground through 0.2 nH, the core as landed had K of -0.70 at 3.7 GHz. Splitting M1's source onto its own ground pin VSS_PA was not enough while the output bypass and M2's gate bypass still returned on VSS_PA: K stayed near -0.1 at 7.5 GHz. That bond wire carries the drain current, so it sat in the common gate's return and in the output's return at once, and an inductive gate on a common-gate stage oscillates. M2's gate bypass and the output match's bypass now return on VSS, and VSS_PA carries only M1, its replica, VG1's bypass and the snubber. K is then above 1.2 at every corner with the package.
+
+**A resistive cascode gate loses compression.** About 100 ohm in series with VG2's bypass lifted K above 1.2 in a stand-alone deck of the core, but OP1dB at ss_hot fell from 7.4 to 2.9 dBm, because the gate followed the drain through Cgd at large swing. R_DAMP is about 5 ohm, and K comes from the ground split, a lower R_G and the drain snubber instead.
+
+**Supply resonance in the output match.** The 10 pF supply bypass with the 1 nH bond wire resonates near 1.6 GHz, and |S22| reached 1.13 near 1.9 GHz. A second bypass of about 11 pF behind about 10 ohm, the wire's characteristic impedance with the bypass, damps it.
+
+**Delta near 1 at 0.1 GHz.** Both matches are high-pass, so both ports reflect fully below the band and delta was 0.999. A 2 kohm res_high_po load on each DC-blocked port brings delta to about 0.92 for 0.1 dB of loss at 2.44 GHz.
+
+**Compression limited by current.** Measured from a settled bias, OP1dB at ss_hot was 8.73 dBm with I_Q at 15.5 mA, and the gain fell softly from -16 dBm of drive. A stand-alone deck of the core showed that a lower R_opt (75 and 65 ohm) gave less, not more, because the stage ran out of current first, and that VG2 at 0.75 of VDD_PA left M1 too little V_X at the peak. VG2 is now 0.8 of VDD_PA and the replica legs are 19.5 um, so I_Q is 18.2 mA and OP1dB 9.19 dBm at ss_hot.
+
 ## Bias
 
 **Shared source switch.** One power-down switch for all NMOS mirror legs let the pulled-up PMOS leg drive 20 uA backwards into the sinks in power-down. Each leg now has its own switch.
 
 **Release pull-up fed from the mirror.** With IREF missing, the VG2 release node floated, so leakage could have released VG2 above an M1 that is off. A weak fixed pull-up that does not depend on IREF now holds it.
 
-**Enable surge.** In power-down IREF charges the cascode gates to VDDA, so at enable VG1 overshot to 1.08 V and I_Q reached 28 mA at ff_hot. The output-leg switches now close about 15 ns after the input leg.
+**Enable surge.** In power-down IREF charges the cascode gates to VDDA, so at enable VG1 overshot to 1.08 V and I_Q reached 28 mA at ff_hot. The output-leg switches now close about 6 ns after the input leg, once the input diode has pulled the gates down. VG1 now carries its bypass and the input match's 10 pF return as well, so it overshoots by less than 1 mV at ff_hot.
 
 **Thin oxide on VDDD.** The first enable gate used nfet_01v8 and pfet_01v8 at L 0.15. It leaked 107 nA from VDDD at ff_hot, and VDDD reaches 1.95 V, above the 1.8 V rating of those devices. The gate is now thick oxide at L 0.5.
 
-**Slow VG2 with a large bypass.** A 20 pF VG2 bypass behind a 22 kohm divider settles in about 2 us, four times the bias budget. The divider is now four 15 kohm units with a 10 pF bypass, which settles within 0.5 us.
+**Slow VG2 with a large bypass.** A 20 pF VG2 bypass behind a 22 kohm divider settles in about 2 us, four times the bias budget. The bypass is now about 11 pF in pa_core.
+
+**Slow start from the enable edge.** With the bypass in pa_core, VG2 reached 1 % of its final value 0.95 us after the enable edge at ss_cold, against 0.5 us. Three delays added up. The late-leg pull-up at L 4 took 30 to 100 ns at ss_cold to close the sink switches. VG1 charges its own 5.4 pF and, through R_G and the input coil, the 10 pF return of the input match, about 16 pF with 94 uA. The 15 kohm divider units gave VG2 11 kohm of source, a time constant of 160 ns with the bypass and M2's gate. The late pull-up is now L 1 and the divider units are 5 kohm, so VG2 sees about 3 kohm and a time constant of about 45 ns. VG2 and I_Q now settle within 0.39 us at ss_cold and 0.24 us at the fast corners. The divider draws 125 uA from VDD_PA at tt, and its switch is W 48 so that its on-resistance stays near 4 % of R_TOP.
+
+**Divider switch on without VDDA.** The hold driver ran from VDDA, so with VDDA off and VDD_PA on HOLD sat at 0 V and the divider-top PMOS conducted. VG2 rose to about 0.9 V over an M1 that was off, and the power stage drew about 100 uA. The hold driver's PMOS now hangs from VDD_PA, and its input RELEASE comes from VDDA. Without VDDA RELEASE is 0 V, so HOLD rises to VDD_PA, the divider opens and M_VG2_OFF holds VG2 at 0 V. With both supplies on and RELEASE high the PMOS sees no gate drive and draws nothing. Power-down current with VDDA off is 0.13 uA at tt.
+
+**Enable glitch on a fast VDDA ramp.** With PD high, a 10 ns VDDA ramp left SHIFT_N behind its weak pull-up, so the ENABLE driver saw a low input and ENABLE rose to about 2 V for a few ns. HOLD dipped, VG2 rose to 0.15 V at ss_cold and V_X went from 1.47 to 1.56 V. M_SHIFT_CAP, a W 4 / L 4 NMOS with its gate on VDDA, now couples SHIFT_N to VDDA, and ENABLE stays below 0.7 V on the same ramp.
+
+**Replica ratio under the sign-off settings.** The replica current was set from a current ratio of about 120 between M1 and M1R. A plain ngspice run gives about 114 at tt, but signoff starts ngspice with ngbehavior=hsa, and there the ratio is about 103. So 133 uA of replica current gives 13.9 mA of I_Q instead of 16 mA. Read I_Q from a signoff run, or start ngspice with the same start-up file. Each replica unit adds about 1.8 mA of I_Q at tt.
 
 **Kit sizes that stop ngspice.** nfet_g5v0d10v5 with a total width of 15 to 20 um at L 0.5 to 0.6 stops on a negative Pclm, and so do 5 um thick fingers at L 0.5. nfet_01v8 of 5 to 7 um at L 0.15 stops on a negative u0. These sizes are avoided.
 
@@ -42,6 +60,12 @@ Each note records a design failure met while building wold-tx, with its cause an
 
 ## Benches
 
+**Power sweep on a rising bias.** The sweep started 379 ns after the enable edge while VG2 was still rising, and compression was referred to the first step, so the rising bias read as gain expansion. The drive now starts at 0.8 us, compression is referred to the four lowest steps, which must agree within 0.1 dB, and the post fails when VG2 or the supply power drifts by more than 1 % across them.
+
+**Window past the end of the run.** With the sweep's stop as the end of the transient, the last step's window ended a rounding error after the last time point and the post failed. The transient now runs two RF periods past the last step.
+
 **Subcircuit parameters read as deck parameters.** The power-sweep post read the coil's local .param as a deck parameter and stopped on an unknown name. It now reads top-level parameters only.
+
+**Trapezoidal ringing read as current.** With VDDA at 0 V the trapezoidal integrator rang by about 0.7 uA on the VDDA source, and the average of the absolute supply currents read 0.8 uA where the real current was 0.11 uA. tx_idle now integrates with gear at second order, as tx_power does.
 
 **Waveform files of half a gigabyte.** Saving every node of the power sweep wrote 558 MB a run. The bench now saves only the nodes that the figures read, listed from the netlists by the stress code.

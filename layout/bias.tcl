@@ -13,11 +13,12 @@ set devices {
     M_LOGIC_N4          nfet_g5v0d10v5   1.0   0.5   1   ENABLE_STACK  TEST_NAND     VSS
     M_SHIFT_N           nfet_g5v0d10v5   2.0   0.5   1   SHIFT_N       BIAS_ON       VSS
     M_SHIFT_P           pfet_g5v0d10v5   0.42  8.0   1   SHIFT_N       VSS           VDDA
+    M_SHIFT_CAP         nfet_g5v0d10v5   4.0   4.0   1   SHIFT_N       VDDA          SHIFT_N
     M_ENABLE_P          pfet_g5v0d10v5   2.0   0.5   1   ENABLE        SHIFT_N       VDDA
     M_ENABLE_N          nfet_g5v0d10v5   1.0   0.5   1   ENABLE        SHIFT_N       VSS
     M_DISABLE_P         pfet_g5v0d10v5   2.0   0.5   1   DISABLE       ENABLE        VDDA
     M_DISABLE_N         nfet_g5v0d10v5   1.0   0.5   1   DISABLE       ENABLE        VSS
-    M_LATE_P            pfet_g5v0d10v5   0.42  4.0   1   ENABLE_LATE   SHIFT_N       VDDA
+    M_LATE_P            pfet_g5v0d10v5   0.42  1.0   1   ENABLE_LATE   SHIFT_N       VDDA
     M_LATE_N            nfet_g5v0d10v5   1.0   0.5   1   ENABLE_LATE   SHIFT_N       VSS
     R_N                 res_high_po      0.69  12.0  1   NB            -             IREF
     M_NC_IN             nfet_g5v0d10v5   48.0  1.0   8   NB            IREF          NA_IN
@@ -41,16 +42,20 @@ set devices {
     R_P                 res_high_po      0.69  30.0  1   PC            -             PB
     M_P_IN              pfet_g5v0d10v5   10.6  1.0   2   PA_IN         PB            VDDA
     M_PC_IN             pfet_g5v0d10v5   10.6  0.5   2   PB            PC            PA_IN
-    M_P_REPLICA1        pfet_g5v0d10v5   10.0  1.0   2   PA_REPLICA    PB            VDDA
-    M_PC_REPLICA1       pfet_g5v0d10v5   10.0  0.5   2   VG1           PC            PA_REPLICA
-    M_P_REPLICA2        pfet_g5v0d10v5   10.0  1.0   2   PA_REPLICA    PB            VDDA
-    M_PC_REPLICA2       pfet_g5v0d10v5   10.0  0.5   2   VG1           PC            PA_REPLICA
-    M_P_REPLICA3        pfet_g5v0d10v5   10.0  1.0   2   PA_REPLICA    PB            VDDA
-    M_PC_REPLICA3       pfet_g5v0d10v5   10.0  0.5   2   VG1           PC            PA_REPLICA
-    M_P_REPLICA4        pfet_g5v0d10v5   10.0  1.0   2   PA_REPLICA    PB            VDDA
-    M_PC_REPLICA4       pfet_g5v0d10v5   10.0  0.5   2   VG1           PC            PA_REPLICA
-    M_P_REPLICA5        pfet_g5v0d10v5   10.0  1.0   2   PA_REPLICA    PB            VDDA
-    M_PC_REPLICA5       pfet_g5v0d10v5   10.0  0.5   2   VG1           PC            PA_REPLICA
+    M_P_REPLICA1        pfet_g5v0d10v5   13.5  1.0   2   PA_REPLICA    PB            VDDA
+    M_PC_REPLICA1       pfet_g5v0d10v5   13.5  0.5   2   VG1           PC            PA_REPLICA
+    M_P_REPLICA2        pfet_g5v0d10v5   13.5  1.0   2   PA_REPLICA    PB            VDDA
+    M_PC_REPLICA2       pfet_g5v0d10v5   13.5  0.5   2   VG1           PC            PA_REPLICA
+    M_P_REPLICA3        pfet_g5v0d10v5   13.5  1.0   2   PA_REPLICA    PB            VDDA
+    M_PC_REPLICA3       pfet_g5v0d10v5   13.5  0.5   2   VG1           PC            PA_REPLICA
+    M_P_REPLICA4        pfet_g5v0d10v5   13.5  1.0   2   PA_REPLICA    PB            VDDA
+    M_PC_REPLICA4       pfet_g5v0d10v5   13.5  0.5   2   VG1           PC            PA_REPLICA
+    M_P_REPLICA5        pfet_g5v0d10v5   13.5  1.0   2   PA_REPLICA    PB            VDDA
+    M_PC_REPLICA5       pfet_g5v0d10v5   13.5  0.5   2   VG1           PC            PA_REPLICA
+    M_P_REPLICA6        pfet_g5v0d10v5   13.5  1.0   2   PA_REPLICA    PB            VDDA
+    M_PC_REPLICA6       pfet_g5v0d10v5   13.5  0.5   2   VG1           PC            PA_REPLICA
+    M_P_REPLICA7        pfet_g5v0d10v5   13.5  1.0   2   PA_REPLICA    PB            VDDA
+    M_PC_REPLICA7       pfet_g5v0d10v5   13.5  0.5   2   VG1           PC            PA_REPLICA
     M_P_OFF             pfet_g5v0d10v5   1.0   0.5   1   PB            ENABLE        VDDA
     M_VG1_OFF           nfet_g5v0d10v5   1.0   0.5   1   VG1           DISABLE       VSS
     M_RELEASE_SENSE1    nfet_01v8        2.0   0.15  1   RELEASE_A     VG1           VSS
@@ -60,13 +65,13 @@ set devices {
     M_RELEASE_OFF       pfet_g5v0d10v5   1.0   0.5   1   RELEASE_N     ENABLE        VDDA
     M_RELEASE_INV_P     pfet_g5v0d10v5   2.0   0.5   1   RELEASE       RELEASE_N     VDDA
     M_RELEASE_INV_N     nfet_g5v0d10v5   1.0   0.5   1   RELEASE       RELEASE_N     VSS
-    M_HOLD_INV_P        pfet_g5v0d10v5   2.0   0.5   1   HOLD          RELEASE       VDDA
+    M_HOLD_INV_P        pfet_g5v0d10v5   2.0   0.5   1   HOLD          RELEASE       VDD_PA
     M_HOLD_INV_N        nfet_g5v0d10v5   1.0   0.5   1   HOLD          RELEASE       VSS
-    M_DIVIDER_TOP       pfet_g5v0d10v5   24.0  0.5   4   DIVIDER_TOP   HOLD          VDD_PA
-    R_TOP               res_high_po      0.35  14.5  1   VG2           -             DIVIDER_TOP
-    R_BOTTOM1           res_high_po      0.35  14.5  1   DIVIDER_MID   -             VG2
-    R_BOTTOM2           res_high_po      0.35  14.5  1   DIVIDER_LOW   -             DIVIDER_MID
-    R_BOTTOM3           res_high_po      0.35  14.5  1   VSS           -             DIVIDER_LOW
+    M_DIVIDER_TOP       pfet_g5v0d10v5   48.0  0.5   8   DIVIDER_TOP   HOLD          VDD_PA
+    R_TOP               res_high_po      0.69  7.2   1   VG2           -             DIVIDER_TOP
+    R_BOTTOM1           res_high_po      0.69  9.6   1   DIVIDER_MID   -             VG2
+    R_BOTTOM2           res_high_po      0.69  9.6   1   DIVIDER_LOW   -             DIVIDER_MID
+    R_BOTTOM3           res_high_po      0.69  9.6   1   VSS           -             DIVIDER_LOW
     M_VG2_OFF           nfet_g5v0d10v5   1.0   0.5   1   VG2           HOLD          VSS
 }
 
@@ -92,26 +97,30 @@ set bands {
         {mvptap VSS {
             M_N_SWITCH_IN M_N_SWITCH_DET M_N_SWITCH_REP M_N_SWITCH_HI M_N_SWITCH_LO
             M_N_SWITCH_PMOS M_VG1_OFF M_VG2_OFF M_RELEASE_CASCODE M_RELEASE_INV_N
-            M_HOLD_INV_N M_ENABLE_N M_DISABLE_N M_LATE_N M_SHIFT_N
+            M_HOLD_INV_N M_ENABLE_N M_DISABLE_N M_LATE_N M_SHIFT_N M_SHIFT_CAP
             M_LOGIC_N1 M_LOGIC_N2 M_LOGIC_N3 M_LOGIC_N4}}
         {ptap VSS {M_RELEASE_SENSE1 M_RELEASE_SENSE2}}
         {ptap VSS {R_N R_P}}
     }
     {
         {ptap VSS {R_TOP R_BOTTOM1 R_BOTTOM2 R_BOTTOM3}}
-        {mvntap VDD_PA {M_DIVIDER_TOP}}
+        {mvntap VDD_PA {M_HOLD_INV_P M_DIVIDER_TOP}}
     }
     {
         {mvntap VDDA {
-            DUMMY M_P_REPLICA1 M_P_REPLICA2 M_P_IN M_P_REPLICA3 M_P_REPLICA4 M_P_REPLICA5
-            M_P_REPLICA5 M_P_REPLICA4 M_P_REPLICA3 M_P_IN M_P_REPLICA2 M_P_REPLICA1 DUMMY
-            DUMMY M_PC_REPLICA1 M_PC_REPLICA2 M_PC_IN M_PC_REPLICA3 M_PC_REPLICA4 M_PC_REPLICA5
-            M_PC_REPLICA5 M_PC_REPLICA4 M_PC_REPLICA3 M_PC_IN M_PC_REPLICA2 M_PC_REPLICA1 DUMMY}}
+            DUMMY M_P_REPLICA1 M_P_REPLICA2 M_P_REPLICA3 M_P_IN
+            M_P_REPLICA4 M_P_REPLICA5 M_P_REPLICA6 M_P_REPLICA7
+            M_P_REPLICA7 M_P_REPLICA6 M_P_REPLICA5 M_P_REPLICA4
+            M_P_IN M_P_REPLICA3 M_P_REPLICA2 M_P_REPLICA1 DUMMY
+            DUMMY M_PC_REPLICA1 M_PC_REPLICA2 M_PC_REPLICA3 M_PC_IN
+            M_PC_REPLICA4 M_PC_REPLICA5 M_PC_REPLICA6 M_PC_REPLICA7
+            M_PC_REPLICA7 M_PC_REPLICA6 M_PC_REPLICA5 M_PC_REPLICA4
+            M_PC_IN M_PC_REPLICA3 M_PC_REPLICA2 M_PC_REPLICA1 DUMMY}}
     }
     {
         {mvntap VDDA {
             M_SHIFT_P M_ENABLE_P M_DISABLE_P M_LATE_P M_P_OFF M_RELEASE_PULLUP
-            M_RELEASE_OFF M_RELEASE_INV_P M_HOLD_INV_P}}
+            M_RELEASE_OFF M_RELEASE_INV_P}}
         {mvntap VDDD {M_LOGIC_P1 M_LOGIC_P2 M_LOGIC_P3 M_LOGIC_P4}}
     }
 }

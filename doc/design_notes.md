@@ -46,6 +46,8 @@ Each note records a design failure met while building wold-tx, with its cause an
 
 **Kit sizes that stop ngspice.** nfet_g5v0d10v5 with a total width of 15 to 20 um at L 0.5 to 0.6 stops on a negative Pclm, and so do 5 um thick fingers at L 0.5. nfet_01v8 of 5 to 7 um at L 0.15 stops on a negative u0. These sizes are avoided.
 
+**Layout behind the schematic.** The bias layout was drawn for the earlier schematic, with five replica units of W 10, divider units of W 0.35 and L 14.5, a divider switch of W 24, the late pull-up at L 4, the hold driver's PMOS on VDDA and no M_SHIFT_CAP. LVS found one NMOS too few and the hold driver's PMOS on the wrong supply. The start bench then stopped on a missing HOLD, because the extracted netlist carries the schematic's names for inner nets only once LVS matches. The layout's device table now follows the schematic device by device, and the hold driver's PMOS shares the VDD_PA well with the divider switch.
+
 ## Test path
 
 **Strong-inversion follower.** A W 10, L 1 follower lost about 0.3 V rectifying at 12 dBm and left 19 mV of DET - REP at 0 dBm. The followers are now W 60, L 0.5 in weak inversion, and the coupling ratio is 0.53.

@@ -13,6 +13,10 @@ export PATH := $(abspath $(VENV))/bin:$(PATH)
 LEAVES := pa_core pa_core_bodytied bias detector comparator test_mux
 NETLISTS := $(LEAVES:%=$(BUILD)/netlist/%.spice)
 LVS_NETLISTS := $(BUILD)/netlist/pa_core_lvs.spice
+DRAWN := pa_core bias
+LAYOUTS := $(DRAWN:%=$(BUILD)/gds/%.gds)
+PICTURES := $(DRAWN:%=doc/%_layout.png)
+CONFIGS := signoff/wold_tx.toml $(DRAWN:%=signoff/%.toml)
 
 .PHONY: all netlists layout extraction picture rtl unit signoff test main clean venv crossings
 
@@ -38,16 +42,17 @@ $(BUILD)/netlist/%.spice: xschem/%.sch $(XSCHEMRC)
 	  -o $(abspath $(@D)) -N $(@F) $(abspath $<) >$(BUILD)/netlist/$*.log 2>&1
 	@test -s $@ || { cat $(BUILD)/netlist/$*.log; exit 1; }
 
-# Draw the power core with the kit's generators
-layout: $(BUILD)/gds/pa_core.gds
+# Draw each block with the kit's generators
+layout: $(LAYOUTS)
 
-$(BUILD)/gds/pa_core.gds: layout/pa_core.tcl
+$(BUILD)/gds/%.gds: layout/%.tcl
 	@mkdir -p $(@D)
 	@rm -f $@
-	@echo "draw pa_core"
+	@echo "draw $*"
 	@cd $(@D) && magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc \
-	  $(abspath $<) >pa_core.log 2>&1 </dev/null
-	@test -s $@ || { cat $(@D)/pa_core.log; exit 1; }
+	  $(abspath $<) >$*.log 2>&1 </dev/null
+	@grep "^$*:" $(@D)/$*.log
+	@test -s $@ || { cat $(@D)/$*.log; exit 1; }
 
 # Extract pa_core with Magic, give its isolated p-well the kit's junction capacitance,
 # then merge each transistor's fingers into one instance
@@ -64,9 +69,11 @@ $(BUILD)/extracted/pa_core_well.spice: $(BUILD)/gds/pa_core.gds $(BUILD)/netlist
 	@$${PYTHON_EXE:-python3} -m measure.fingers $(BUILD)/netlist/pa_core_lvs.spice $(@D)/pa_core_junction.spice >$@.new
 	@mv $@.new $@
 
-# Picture the drawn core for the documents
-picture: $(BUILD)/gds/pa_core.gds
-	$${PYTHON_EXE:-python3} layout/picture.py $< doc/pa_core_layout.png
+# Picture the drawn blocks for the documents
+picture: $(PICTURES)
+
+doc/%_layout.png: $(BUILD)/gds/%.gds layout/picture.py
+	$${PYTHON_EXE:-python3} layout/picture.py $< $@
 
 # Netlist pa_core for LVS without its well junction, which stands in for a parasitic
 $(BUILD)/netlist/pa_core_lvs.spice: xschem/pa_core.sch $(XSCHEMRC)
@@ -104,7 +111,7 @@ unit: venv
 
 # Run every sign-off check and show what is still open
 signoff: all
-	@status=0; signoff run signoff/wold_tx.toml || status=$$?; \
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=$$?; done; \
 	echo "open items (signoff/pending):"; cat signoff/pending; exit $$status
 
 test: unit signoff

@@ -5,7 +5,7 @@ XSCHEMRC := xschem/xschemrc
 BUILD := build
 
 # Python environment of the measurement code
-# A Debian-managed python3 refuses pip, so NumPy and pytest live in a venv, and
+# A Debian-managed python3 refuses pip, so NumPy, pytest and KLayout's module live in a venv, and
 # its bin folder leads PATH so that the benches' post scripts find them too.
 VENV := $(BUILD)/venv
 export PATH := $(abspath $(VENV))/bin:$(PATH)
@@ -28,7 +28,7 @@ venv: $(VENV)/installed
 $(VENV)/installed:
 	@echo "make Python venv in $(VENV)"
 	@python3 -m venv $(VENV)
-	@$(VENV)/bin/python -m pip install --quiet --disable-pip-version-check numpy pytest
+	@$(VENV)/bin/python -m pip install --quiet --disable-pip-version-check numpy pytest klayout
 	@touch $@
 
 netlists: $(NETLISTS) $(LVS_NETLISTS)
@@ -60,20 +60,20 @@ $(BUILD)/gds/%.gds: layout/%.tcl
 # Finger by finger, the 310 fingers of M1 and M2 make whole-circuit transients about 20 times slower.
 extraction: $(BUILD)/extracted/pa_core_well.spice
 
-$(BUILD)/extracted/pa_core_well.spice: $(BUILD)/gds/pa_core.gds $(BUILD)/netlist/pa_core_lvs.spice measure/well.py measure/fingers.py
+$(BUILD)/extracted/pa_core_well.spice: $(VENV)/installed $(BUILD)/gds/pa_core.gds $(BUILD)/netlist/pa_core_lvs.spice measure/well.py measure/fingers.py
 	@mkdir -p $(@D)
 	@echo "extract pa_core"
 	@signoff extract signoff/pa_core.toml pa_core -D extraction= --to $(@D)/magic >$(@D)/pa_core.log 2>&1 \
 	  || { cat $(@D)/pa_core.log; exit 1; }
-	@$${PYTHON_EXE:-python3} -m measure.well $(BUILD)/gds/pa_core.gds $(@D)/magic/pa_core.spice >$(@D)/pa_core_junction.spice
-	@$${PYTHON_EXE:-python3} -m measure.fingers $(BUILD)/netlist/pa_core_lvs.spice $(@D)/pa_core_junction.spice >$@.new
+	@python3 -m measure.well $(BUILD)/gds/pa_core.gds $(@D)/magic/pa_core.spice >$(@D)/pa_core_junction.spice
+	@python3 -m measure.fingers $(BUILD)/netlist/pa_core_lvs.spice $(@D)/pa_core_junction.spice >$@.new
 	@mv $@.new $@
 
 # Picture the drawn blocks for the documents
 picture: $(PICTURES)
 
-doc/%_layout.png: $(BUILD)/gds/%.gds layout/picture.py
-	$${PYTHON_EXE:-python3} layout/picture.py $< $@
+doc/%_layout.png: $(VENV)/installed $(BUILD)/gds/%.gds layout/picture.py
+	python3 layout/picture.py $(word 2,$^) $@
 
 # Netlist pa_core for LVS without its well junction, which stands in for a parasitic
 $(BUILD)/netlist/pa_core_lvs.spice: xschem/pa_core.sch $(XSCHEMRC)

@@ -41,7 +41,8 @@ def record(results, config):
     lines = [
         "# Crossing runs",
         "",
-        f"These figures come from the schematic, written by measure/crossings.py (`make crossings`) from `signoff sim {config}`"
+        "These figures come from the extracted layouts of pa_core and bias and the schematics of the other blocks,"
+        f" written by measure/crossings.py (`make crossings`) from `signoff sim {config}`"
         f" on revision {revision()} on {datetime.date.today().isoformat()}.",
         "Each bench ran once at each corner below. A line that is not a list of figures is the failure that the run reported.",
         "",

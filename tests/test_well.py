@@ -1,5 +1,6 @@
 """Tests of the isolated p-well's junction capacitance."""
 
+import klayout.db as db
 import pytest
 
 from measure import well
@@ -72,7 +73,6 @@ def test_a_capacitor_smaller_than_the_well_fails():
 
 
 def test_the_well_is_measured_inside_its_nwell_ring(tmp_path):
-    db = pytest.importorskip("klayout.db")
     layout = db.Layout()
     layout.dbu = 0.001
     top = layout.create_cell("top")

@@ -15,30 +15,63 @@ wold-tx is a 2.44 GHz class-AB cascode power-amplifier macro on SKY130 for the 8
                                               +--> TEST_BIAS, mux selects               +--> TEST_PASS, TEST_FAIL, TEST_DONE
 ```
 
+## Pins and package
+
+The macro is the subcircuit wold_tx in spice/wold_tx.spice. Every figure in this guide assumes the package of benches/package.spice, which you should match on the board.
+
+| Pin | Direction | Function |
+|---|---|---|
+| RFIN | input | RF input, 50 ohm, DC-blocked on chip |
+| RFOUT | output | RF output into 50 ohm, DC-blocked on chip |
+| VDD_PA | supply | 2.5 V rail of the power stage and the VG2 divider |
+| VDDA | supply | 2.5 V rail of the bias, detector, comparators and mux, at most 50 mV above VDD_PA |
+| VDDD | supply | 1.8 V logic rail |
+| VSS | ground | Quiet ground of the bias, the test path, M2's gate bypass and the output bypass |
+| VSS_PA | ground | Ground of M1's sources, its replica, VG1's bypass and the snubber, on bond wires of its own |
+| IREF | input | 20 uA reference current into the bias block |
+| PD | input | Power-down, high to turn the stage off |
+| TEST_EN | input | Test mode |
+| CLK, RST_N, STROBE | input | Sequencer clock, reset and sample strobe |
+| TSEL0, TSEL1 | input | ATEST selection |
+| VTH_HI, VTH_LO | input | Comparator windows, 0.2 to 0.95 V |
+| ATEST | output | Analog test output |
+| TEST_PASS, TEST_FAIL, TEST_DONE | output | Self-test results |
+
+| Package element | Value |
+|---|---|
+| VDD_PA bond wire | 1 nH in series with 0.1 ohm |
+| VSS bond wire | 0.2 nH |
+| VSS_PA bond wire | 0.2 nH, separate from VSS |
+| VDDA, VDDD, logic pins | ideal in the benches |
+
+Keep VSS and VSS_PA on separate bond wires and join them only on the board. If the bypass of M2's gate shares M1's source wire, the stage is unstable (K near 0.2 at tt).
+
 ## Results
 
-Every figure below comes from the schematic, with estimated wire loads and no extracted layout, in the run `signoff run signoff/wold_tx.toml` of this revision at the five corners (tt, ss_hot, ss_cold, ff_cold, ff_hot). The worst corner is named. No figure comes from the model or from an extracted layout yet, and the rows that need them stand in signoff/pending.
+The figures below come from the run `make signoff` (`signoff run signoff/wold_tx.toml`) of commit 93eb735, whose circuits this revision keeps unchanged. pa_core and bias ran as their extracted layouts, with Magic's wiring capacitance and no wire resistance. The detector, comparators, test mux and the sequencer's gates ran as schematics, since they are not drawn yet. The rows ran at the five corners (tt, ss_hot, ss_cold, ff_cold, ff_hot) through the package above, and the mismatch rows ran 8 samples at tt. The worst corner is named. No figure comes from the model yet, and the rows that need it stand in signoff/pending.
 
 | Row | Limit | Worst figure | Where | Source |
 |---|---|---|---|---|
-| Small-signal gain (tx_power) | at least 10 dB | 13.3 dB | ss_cold | schematic |
-| Output 1 dB compression (tx_power) | at least 8 dBm | 8.41 dBm | ss_hot | schematic |
-| Output 1 dB compression, 8 mismatch samples | at least 8 dBm | 9.35 dBm | tt | schematic |
-| PAE at OP1dB (tx_power) | at least 15 % | 28.6 % | tt | schematic |
-| Voltage stress ratio (tx_power) | at most 1 | 0.856 | ss_cold | schematic |
-| Rollett K, 0.1 to 10 GHz (tx_sparam) | above 1 | 1.63 | ff_cold | schematic |
-| Largest delta, 0.1 to 10 GHz (tx_sparam) | below 1 | 0.999 | ff_cold | schematic |
-| S11, 2.40 to 2.48 GHz (stretch) | at most -10 dB | -12.6 dB | ss_cold | schematic |
-| Quiescent power (tx_idle) | at most 55 mW | 26.1 mW | tt | schematic |
-| Power-down current (tx_idle) | at most 1 uA | 0.124 uA | ss_hot | schematic |
-| Detector error, 0 to 8 dBm (detector) | at most 2 dB | 0.57 dB | ss_hot | schematic |
-| Detector error, 8 mismatch samples | at most 2 dB | 0.24 dB | tt | schematic |
-| Output at -6 dBm drive, whole circuit (tx_top) | at least 4 dBm | 9.06 dBm | ss_hot | schematic |
-| Self-test latches pass with drive, fail without (tx_top) | 1 | 1 | every corner | schematic |
+| Small-signal gain (tx_power) | at least 10 dB | 14.79 dB | ss_hot | extracted pa_core and bias |
+| Output 1 dB compression (tx_power) | at least 8 dBm | 8.69 dBm | ss_hot | extracted pa_core and bias |
+| Output 1 dB compression, 8 mismatch samples | at least 8 dBm | 10.13 dBm | tt, sample 8 | extracted pa_core and bias |
+| PAE at OP1dB (tx_power) | at least 15 % | 20.65 % | tt | extracted pa_core and bias |
+| Voltage stress ratio up to compression (tx_power) | at most 1 | 0.925, M1 drain to source | ff_cold | extracted pa_core and bias |
+| Rollett K, 0.1 to 10 GHz, worst of four supply cases (tx_sparam) | at least 1 | 1.25 | ss_cold | extracted pa_core and bias |
+| Largest delta, 0.1 to 10 GHz (tx_sparam) | at most 1 | 0.933 | ss_hot | extracted pa_core and bias |
+| S11, 2.40 to 2.48 GHz (stretch) | at most -10 dB | -13.1 dB | ff_cold | extracted pa_core and bias |
+| Quiescent power (tx_idle) | at most 55 mW | 46.7 mW | tt | extracted pa_core and bias |
+| Power-down current, VDDA off included (tx_idle) | at most 1 uA | 0.445 uA | ss_hot | extracted pa_core and bias |
+| Bias settled from the enable edge (bias_settle, tx_idle) | at most 0.5 us | 0.383 us | ss_hot | extracted pa_core and bias |
+| Voltage stress ratio in power-down (powerdown_stress, tx_idle) | at most 1 | 0.919, M1 drain to source | ff_cold | extracted pa_core and bias |
+| Detector error, 0 to 8 dBm (detector) | at most 2 dB | 0.57 dB | ff_cold | schematic detector, extracted core |
+| Detector error, 8 mismatch samples | at most 2 dB | 0.17 dB | tt, sample 3 | schematic detector, extracted core |
+| Output at -6 dBm drive, whole circuit (tx_top) | at least 4 dBm | 7.96 dBm | ss_hot | extracted pa_core and bias |
+| Self-test latches pass with drive, fail without (tx_top) | 1 | 1 | tt | extracted pa_core and bias |
 | IMD3, model, and agreement with the transistors | -30 dBc, 0.5 dB | not built | | model |
 | Logic bench, reset test, flow slack and routing | 0 failures, 0 ns | not built | | |
 
-The delta row is met with little margin, because the high-pass matches bring delta close to 1 near 0.1 GHz. The match_out loss that tx_power prints is 0.78 dB at tt against a 0.6 dB budget, because the drain capacitance is 0.44 pF rather than the 0.25 pF that the budget assumed.
+The same run signed off signoff/pa_core.toml and signoff/bias.toml with SIGNOFF PASS, and the whole-transmitter configuration ended SIGNOFF OPEN with the model, logic and flow rows open in signoff/pending. OP1dB at ss_hot is 8.69 dBm, 0.69 dB above its limit, and the design aimed at 9 dBm. The stress rows have the least margin, both at M1's drain at ff_cold, where V_X is highest. The match_out loss that tx_power prints is 0.87 dB at tt against a 0.6 dB budget, because the drain capacitance is 0.44 pF rather than the 0.25 pF that the budget assumed.
 
 ## Test mode
 
@@ -69,10 +102,16 @@ Run the whole circuit at the typical corner, started by the sequencer, and print
 make main
 ```
 
-Run the tests, which build the netlists, the layouts and the sequencer, test the measurement code and the sequencer, run `signoff run` whole on signoff/wold_tx.toml and signoff/bias.toml and print signoff/pending:
+Run the tests, which build the netlists, the layouts and the sequencer, test the measurement code and the sequencer, run `signoff run` whole on signoff/wold_tx.toml, signoff/pa_core.toml and signoff/bias.toml and print signoff/pending:
 
 ```
 make test
+```
+
+Run each bench once at the crossings beyond the sign-off corners, outside CI, and write their figures and failures into crossings/record.md. It takes about 40 minutes on eight cores:
+
+```
+make crossings
 ```
 
 ## Bias layout
@@ -120,8 +159,9 @@ VG2 settles 33 to 45 ns later on the extracted layout, and the whole delay is in
 | spice | Levels above the leaves: coil, match_in, match_out, well_junction, test_sequencer, wold_tx |
 | rtl | The test sequencer in SystemVerilog and its co-simulation wrapper |
 | benches | ngspice decks: tx_power, tx_sparam, tx_idle, tx_top, and bias_start for the bias block alone |
-| layout | Magic script of the bias layout and the script that draws its picture |
+| layout | Magic scripts of the pa_core and bias layouts and the script that draws their pictures |
 | measure | Measurement code that the benches call: compression, stability, stress, detector law |
 | tests | Tests of the measurement code and the sequencer's unit bench |
-| signoff | The sign-off configurations (wold_tx, and bias for the drawn bias block), the locked limits and the pending list |
-| doc | Design review table and design notes |
+| signoff | The sign-off configurations (wold_tx for the whole transmitter, pa_core and bias for the drawn blocks), the locked limits and the pending list |
+| crossings | The crossing configuration and its committed record |
+| doc | Design review table, design notes, the pa_core layout guide and the layout pictures |

@@ -62,6 +62,10 @@ Each note records a design failure met while building wold-tx, with its cause an
 
 **ATEST charge sharing.** The 10 pF pad at VG2's level lifted DET and REP when the mux switched to them, and they could then fall only at the 20 uA sink current, taking about 800 ns. The mux now discharges ATEST while all selects are low, and the sequencer opens every gate for four clock periods after a new selection.
 
+## Layout
+
+**Resistor implant lost from the GDS.** With `drc style drc(full)` loaded before `gds write`, Magic wrote the poly resistors without their implant, and LVS then saw plain poly. Magic's full rules switch the output style to one that drops that layer. layout/bias.tcl writes the GDS first and runs its own DRC after.
+
 ## Benches
 
 **Power sweep on a rising bias.** The sweep started 379 ns after the enable edge while VG2 was still rising, and compression was referred to the first step, so the rising bias read as gain expansion. The drive now starts at 0.8 us, compression is referred to the four lowest steps, which must agree within 0.1 dB, and the post fails when VG2 or the supply power drifts by more than 1 % across them.

@@ -28,6 +28,56 @@ def bench_lines(output, bench):
     return found
 
 
+FIGURE = re.compile(r"^\s*(\w+)\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)\s*$")
+
+
+def folder_figures(config, bench, corner):
+    """Return every "name = number" line that a bench's run printed at one corner, in order."""
+    folder = pathlib.Path("build/signoff") / f"{pathlib.Path(config).stem}.sim.{bench}" / "spec" / bench / corner
+    figures = {}
+    for log in ("run.log", "command.log", "post.log"):
+        path = folder / log
+        if path.exists():
+            for line in path.read_text(errors="replace").splitlines():
+                match = FIGURE.match(line)
+                if match:
+                    figures[match.group(1)] = match.group(2)
+    return ", ".join(f"{name}={value}" for name, value in figures.items())
+
+
+def whole_lines(found, config, bench):
+    """Replace each line that signoff shortened with the run folder's full figures."""
+    for corner, line in found.items():
+        if re.search(r"and \d+ more$", line):
+            full = folder_figures(config, bench, corner)
+            if not full:
+                raise RuntimeError(f"{bench} at {corner}: the printed line was shortened and the run folder holds no figures")
+            found[corner] = full
+    return found
+
+
+def kept_sections(path, benches):
+    """Return {bench: lines} of the sections of an earlier record that this run does not redo.
+
+    Each kept section names the revision that ran it, from its own note or else from the record's heading.
+    """
+    kept = {}
+    if not pathlib.Path(path).exists():
+        return kept
+    text = pathlib.Path(path).read_text()
+    heading = re.search(r"on (revision .+? on \d{4}-\d{2}-\d{2})", text.split("\n## ")[0])
+    for section in text.split("\n## ")[1:]:
+        bench, *body = section.splitlines()
+        if bench.strip() in benches:
+            continue
+        note = next((re.match(r"Kept from the run on (.+)\.$", line) for line in body if line.startswith("Kept from")), None)
+        origin = note or heading
+        if not origin:
+            raise RuntimeError(f"{path} does not say which revision ran {bench}")
+        kept[bench.strip()] = [f"Kept from the run on {origin.group(1)}.", ""] + [line for line in body if line.startswith("- ")]
+    return kept
+
+
 def run(config, bench, corners):
     """Simulate one bench at every crossing and return what it printed."""
     command = ["signoff", "sim", config, bench, "--corner", ",".join(corners), "--samples", "0"]
@@ -36,7 +86,7 @@ def run(config, bench, corners):
     return result.stdout + result.stderr
 
 
-def record(results, config):
+def record(results, config, kept):
     """Return the record as Markdown."""
     lines = [
         "# Crossing runs",
@@ -55,11 +105,14 @@ def record(results, config):
         "| iref_open | fast transistors, low passives, 2.625 V, 85 C, with no current into IREF |",
         "",
     ]
-    for bench, found in results.items():
-        lines += [f"## {bench}", ""]
-        for corner in CORNERS:
-            lines.append(f"- {corner}: {found.get(corner, 'no result line was printed')}")
-        lines.append("")
+    for bench in BENCHES:
+        if bench in results:
+            lines += [f"## {bench}", ""]
+            for corner in CORNERS:
+                lines.append(f"- {corner}: {results[bench].get(corner, 'no result line was printed')}")
+            lines.append("")
+        elif bench in kept:
+            lines += [f"## {bench}", ""] + kept[bench] + [""]
     return "\n".join(lines)
 
 
@@ -70,11 +123,14 @@ def main():
     parser.add_argument("--bench", action="append", help="run only these benches")
     arguments = parser.parse_args()
     results = {}
-    for bench in arguments.bench or BENCHES:
-        results[bench] = bench_lines(run(arguments.config, bench, CORNERS), bench)
+    benches = arguments.bench or BENCHES
+    kept = kept_sections(arguments.record, benches)
+    for bench in benches:
+        found = bench_lines(run(arguments.config, bench, CORNERS), bench)
+        results[bench] = whole_lines(found, arguments.config, bench)
         for corner in CORNERS:
             print(f"  {corner}: {results[bench].get(corner, 'no result line')}", flush=True)
-    pathlib.Path(arguments.record).write_text(record(results, arguments.config) + "\n")
+    pathlib.Path(arguments.record).write_text(record(results, arguments.config, kept) + "\n")
     print(f"crossings: wrote {arguments.record}")
     return 0
 

@@ -28,6 +28,7 @@ def bench_lines(output, bench):
     return found
 
 
+FIGURE_LIST = re.compile(r"^\w+=\S+(, \w+=\S+)*( and \d+ more)?$")
 FIGURE = re.compile(r"^\s*(\w+)\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)\s*$")
 
 
@@ -46,13 +47,18 @@ def folder_figures(config, bench, corner):
 
 
 def whole_lines(found, config, bench):
-    """Replace each line that signoff shortened with the run folder's full figures."""
+    """Replace each line that signoff shortened with the run folder's full figures.
+
+    A failure line keeps its text and gains the figures that the run printed before it failed.
+    """
     for corner, line in found.items():
+        full = folder_figures(config, bench, corner)
         if re.search(r"and \d+ more$", line):
-            full = folder_figures(config, bench, corner)
             if not full:
                 raise RuntimeError(f"{bench} at {corner}: the printed line was shortened and the run folder holds no figures")
             found[corner] = full
+        elif not FIGURE_LIST.match(line) and full:
+            found[corner] = f"{line}. Figures printed before the failure: {full}"
     return found
 
 

@@ -61,3 +61,21 @@ def test_a_shortened_line_without_a_run_folder_fails(tmp_path, monkeypatch):
 def test_a_failure_line_stays_as_printed():
     found = crossings.whole_lines({"iref_open": "the post of bench tx_power exited with 1"}, "c.toml", "tx_power")
     assert found["iref_open"] == "the post of bench tx_power exited with 1"
+
+
+def test_a_failure_line_gains_the_figures_printed_before_it(tmp_path, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    folder = tmp_path / "build/signoff/cross.sim.tx_idle/spec/tx_idle/iref_open"
+    folder.mkdir(parents=True)
+    (folder / "run.log").write_text("vx_v = 0.25\n")
+    found = crossings.whole_lines({"iref_open": "the post of bench tx_idle exited with 1"}, "crossings/cross.toml", "tx_idle")
+    assert found["iref_open"] == "the post of bench tx_idle exited with 1. Figures printed before the failure: vx_v=0.25"
+
+
+def test_a_full_figure_line_stays_as_printed(tmp_path, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    folder = tmp_path / "build/signoff/cross.sim.tx_sparam/spec/tx_sparam/tt"
+    folder.mkdir(parents=True)
+    (folder / "post.log").write_text("k_min = 1.3\n")
+    found = crossings.whole_lines({"tt": "k_min=1.3, s11_db=-14"}, "crossings/cross.toml", "tx_sparam")
+    assert found["tt"] == "k_min=1.3, s11_db=-14"

@@ -24,12 +24,12 @@ Review of the plan
      - With IREF missing, or while VG1 lags VG2 at enable, M2 carries only M1's leakage and V_X settles near VG2 less Vth2, 1.9 to 2.0 V at the ff corners, above M1's rating.
      - high
      - The VG2 divider top closes only once VG1 passes about 0.4 V.
-     - tx_power starts from the bias-enable edge, so ``stress_ratio`` judges the enable transient at every corner. The IREF-open run at ff_hot is a crossing run and waits.
+     - tx_power starts from the bias-enable edge, so ``stress_ratio`` judges the enable transient at every corner. The IREF-open crossing at ff_hot, in crossings/record.md, holds V_X at 0.255 V with the stage off.
    * - 3
      - VG2 taken from VDDA while the drain headroom follows VDD_PA. With VDD_PA at 2.375 V and VDDA at 2.625 V, OP1dB falls about 1.35 dB.
      - high
      - The VG2 divider hangs from VDD_PA, and VDDA is declared the same rail.
-     - Crossing run with VDDA 50 mV above VDD_PA. It waits.
+     - Crossing run with VDDA 50 mV above VDD_PA at ss_hot, in crossings/record.md. OP1dB is 8.69 dBm there and every bench gives its figures.
    * - 4
      - Judging the V_X peak at ff_cold misses ff_hot, where Vth2 is about 0.15 V lower and V_X peaks about 0.13 V higher.
      - medium

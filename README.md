@@ -114,6 +114,8 @@ Run each bench once at the crossings beyond the sign-off corners, outside CI, an
 make crossings
 ```
 
+Rerun one bench with `python3 -m measure.crossings --bench tx_idle`, which keeps the other benches' sections and the revision that ran them. In the record of this revision every bench gives its figures at the four crossings with the reference present, and every row's limit holds there. The worst are OP1dB at 8.51 dBm with slow transistors and low passives, the stress ratios at 0.92 with fast transistors and high passives, and VG2 settled at 0.38 us with VDDA above VDD_PA. With IREF open at ff_hot the bias stays off by design, so V_X sits at 0.255 V and the self-test fails. The posts of tx_power, tx_idle and the detector then stop, because there is no supply power for PAE, no settling to time and no detector output to trim against. The record keeps those failures as they were printed.
+
 ## Bias layout
 
 The bias block is drawn by layout/bias.tcl, a Magic script that places the kit's own device generators in bands and joins them with straight wires. Each band has a tap strip below its devices and a channel of second-metal tracks above them, one track for each net. Nets that leave their band, and every port, run on third-metal trunks at the right edge, where the ports are labelled. The NMOS mirror and its cascodes, and the PMOS mirror with its seven replica units, are split into equal units that are interdigitated about the centre of their band with a dummy at each end. Each n-well holds the PMOS devices of one supply. The hold driver's PMOS sits beside the divider switch in the VDD_PA well, apart from the VDDA wells, and M_SHIFT_CAP sits beside M_SHIFT_N in the NMOS switch band. The devices, their sizes and terminals, and the order of the units stand in two tables at the top of the script, so a change to the circuit is made there.

@@ -28,7 +28,7 @@ def bench_lines(output, bench):
     return found
 
 
-FIGURE_LIST = re.compile(r"^\w+=\S+(, \w+=\S+)*( and \d+ more)?$")
+FIGURE_LIST = re.compile(r"^\w+=\S+(, \w+=\S+)*$")
 FIGURE = re.compile(r"^\s*(\w+)\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)\s*$")
 
 

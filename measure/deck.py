@@ -6,6 +6,8 @@ import os
 import pathlib
 import re
 
+from measure import raw
+
 SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?[a-z]*$", re.IGNORECASE)
 
@@ -85,3 +87,12 @@ def netlist_text(folder):
     if cells.is_file():
         text += "\n" + cells.read_text()
     return text
+
+
+def finished_run(raw_name):
+    """Return the netlist text, the parameters and the waveforms of the run that a post follows."""
+    folder = run_folder()
+    text = netlist_text(folder)
+    values = parameters(text)
+    print(f"reading {folder / raw_name}", flush=True)
+    return text, values, raw.read_raw(folder / raw_name)

@@ -58,11 +58,7 @@ def power_down_mask(time, values, windows=POWER_DOWN):
 
 
 def main():
-    folder = deck.run_folder()
-    text = deck.netlist_text(folder)
-    values = deck.parameters(text)
-    print(f"reading {folder / 'tx_idle.raw'}", flush=True)
-    vectors = raw.read_raw(folder / "tx_idle.raw")
+    text, values, vectors = deck.finished_run("tx_idle.raw")
     time = np.real(raw.vector(vectors, "time"))
 
     # Settle VG2 and the power-stage current after each enable edge

@@ -73,11 +73,7 @@ def match_loss_db(vectors, values):
 
 
 def main():
-    folder = deck.run_folder()
-    text = deck.netlist_text(folder)
-    values = deck.parameters(text)
-    print(f"reading {folder / 'tx_power.raw'}", flush=True)
-    vectors = raw.read_raw(folder / "tx_power.raw")
+    text, values, vectors = deck.finished_run("tx_power.raw")
 
     # Gain, compression and efficiency
     available, delivered, supplied, cascode_gate = sweep(vectors, values)

@@ -14,10 +14,7 @@ def level(vectors, name, time, at, threshold):
 
 
 def main():
-    folder = deck.run_folder()
-    values = deck.parameters(deck.netlist_text(folder))
-    print(f"reading {folder / 'tx_top.raw'}", flush=True)
-    vectors = raw.read_raw(folder / "tx_top.raw")
+    _, values, vectors = deck.finished_run("tx_top.raw")
     time = np.real(raw.vector(vectors, "time"))
     half = 0.5 * values["vddd"]
 

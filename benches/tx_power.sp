@@ -1,9 +1,9 @@
 wold-tx stepped-drive power sweep
-* The bias starts from the PD edge at 20 ns, so the stress figure judges the
-* start-up. The drive starts at 0.8 us, after the 0.5 us bias settling budget, and steps up
-* from -26 dBm available in 1 dB steps of whole RF cycles, so each step starts at a
-* zero crossing. The post checks that the lowest steps are flat and that VG2 and
-* the supply current hold across them.
+* PD is low from time zero, so the run starts from the operating point with the
+* bias settled. tx_idle judges the stress of the enable edges. The drive starts at
+* 30 ns and steps up from -26 dBm available in 1 dB steps of whole RF cycles, so each
+* step starts at a zero crossing. The post checks that the lowest steps are flat and
+* that VG2 and the supply current hold across them.
 
 .include $ROOT/spice/coil.spice
 .include $ROOT/spice/match_in.spice
@@ -14,7 +14,7 @@ wold-tx stepped-drive power sweep
 
 .param rf_frequency=2.44e9
 .param rf_first_dbm=-26 rf_last_dbm=3
-.param rf_cycles=20 rf_start=0.8u
+.param rf_cycles=20 rf_start=30n
 .param rf_step={rf_cycles/rf_frequency}
 .param rf_stop={rf_start + (rf_last_dbm - rf_first_dbm + 1)*rf_step}
 .param sim_stop={rf_stop + 2/rf_frequency}
@@ -31,7 +31,7 @@ vref  ref_supply 0 {vdd + vdda_offset}
 bref  ref_supply IREF i = 20u * iref_scale * min(1, max(0, (v(ref_supply) - v(IREF)) / 0.05))
 
 * Logic pins through 100 ohm
-vpd   pd_source 0 pwl(0 {vddd} 20n {vddd} 21n 0)
+vpd   pd_source 0 0
 rpd   pd_source PD 100
 vtest test_source 0 0
 rtest test_source TEST_EN 100

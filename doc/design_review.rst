@@ -24,7 +24,7 @@ Review of the plan
      - With IREF missing, or while VG1 lags VG2 at enable, M2 carries only M1's leakage and V_X settles near VG2 less Vth2, 1.9 to 2.0 V at the ff corners, above M1's rating.
      - high
      - The VG2 divider top closes only once VG1 passes about 0.4 V.
-     - tx_power starts from the bias-enable edge, so ``stress_ratio`` judges the enable transient at every corner. The IREF-open crossing at ff_hot, in crossings/record.md, holds V_X at 0.255 V with the stage off.
+     - tx_idle enables the bias three times, twice from PD and once from TEST_EN, and its ``startup_stress`` row judges every rated device from each enable edge at every corner. The IREF-open crossing at ff_hot, in crossings/record.md, holds V_X at 0.255 V with the stage off.
    * - 3
      - VG2 taken from VDDA while the drain headroom follows VDD_PA. With VDD_PA at 2.375 V and VDDA at 2.625 V, OP1dB falls about 1.35 dB.
      - high
@@ -128,7 +128,7 @@ The first landed circuit was read as netlists, benches and measurement code, and
    * - 13
      - tx_power started the drive 379 ns after the enable edge, while VG2 was still rising, and referred compression to the first step. Settled, OP1dB was 7.54 dBm at ss_hot, because the stage ran out of current at 10 mA of I_Q.
      - high
-     - The drive starts at 0.8 us, compression is referred to four flat low steps, and VG2 and the supply power must hold within 1 % across them. I_Q is about 18 mA at ss_hot and VG2 is 0.8 of VDD_PA.
+     - tx_power starts from the operating point with PD low, so the bias has settled before the drive, compression is referred to four flat low steps, and VG2 and the supply power must hold within 1 % across them. I_Q is about 18 mA at ss_hot and VG2 is 0.8 of VDD_PA.
      - ``op1db`` and ``op1db_mismatch`` rows of tx_power, whose post fails on a moving bias and prints ``vg2_drift_pct`` and ``supply_drift_pct``. ``test_rising_gain_fails`` in tests/test_compression.py gives the compression code a sweep whose gain rises over its first steps.
    * - 14
      - VG2 reached 1 % of its final value about 0.9 us after the enable edge at ss_cold, against the sequencer's 1.0 us settle count, and no bench showed it.

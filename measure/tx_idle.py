@@ -1,4 +1,4 @@
-"""Bias settling and power-down stress of the idle bench."""
+"""Bias settling, start-up stress and power-down stress of the idle bench."""
 
 import sys
 
@@ -12,6 +12,9 @@ TOLERANCE = 0.01
 
 # Enable edges, each with the PD edge that ends its enabled stretch
 ENABLES = (("t_enable_high", "t_off_high"), ("t_enable_low", "t_off_low"))
+
+# Stretches that start from an enable edge, the test's included
+ENABLED = ENABLES + (("t_test_on", "t_test_off"),)
 
 # Stretches in which the bias is meant to be off, as (start, end) parameter names
 POWER_DOWN = (
@@ -48,7 +51,7 @@ def settle_time(time, signal, start, stop, final_span, tolerance=TOLERANCE):
 
 
 def power_down_mask(time, values, windows=POWER_DOWN):
-    """Return a mask of the time points inside the power-down stretches."""
+    """Return a mask of the time points inside the given stretches, power-down by default."""
     time = np.asarray(time, dtype=float)
     mask = np.zeros(time.size, dtype=bool)
     for first, last in windows:
@@ -73,16 +76,19 @@ def main():
               f"I_Q to {stage_final * 1e3:.3f} mA in {stage_time * 1e6:.3f} us", flush=True)
         worst = max(worst, vg2_time, stage_time)
 
-    # Judge every rated device over the power-down stretches
+    # Judge every rated device from each enable edge, then over the power-down stretches
     devices = stress.flatten_devices(*stress.parse_subcircuits(text))
-    mask = power_down_mask(time, values)
-    ratio, device, pair = stress.worst_stress(devices, node_waveforms(vectors), select=mask)
+    waveforms = node_waveforms(vectors)
+    start_ratio, device, pair = stress.worst_stress(devices, waveforms, select=power_down_mask(time, values, ENABLED))
+    print(f"most stressed from the enable edges: {device} across {pair}, {len(devices)} devices judged")
+    ratio, device, pair = stress.worst_stress(devices, waveforms, select=power_down_mask(time, values))
     print(f"most stressed in power-down: {device} across {pair}, {len(devices)} devices judged")
 
     print(f"bias_settle_us = {worst * 1e6:.4f}")
+    print(f"startup_stress_ratio = {start_ratio:.4f}")
     print(f"pd_stress_ratio = {ratio:.4f}")
-    if ratio > 1.0:
-        print(f"power-down stress {ratio:.4f} exceeds the rating")
+    if max(ratio, start_ratio) > 1.0:
+        print(f"stress {max(ratio, start_ratio):.4f} exceeds the rating")
         return 1
     return 0
 

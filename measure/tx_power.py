@@ -93,7 +93,7 @@ def main():
     op1db, position = compression.compression_point(available_dbm, output_dbm)
     pae = compression.at_step(efficiency, position)
 
-    # Stress from the enable edge to the end of the compression step
+    # Stress up to the end of the compression step
     time = np.real(raw.vector(vectors, "time"))
     last = values["rf_start"] + (int(np.ceil(position)) + 1) * values["rf_step"]
     devices = stress.flatten_devices(*stress.parse_subcircuits(text))

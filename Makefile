@@ -18,7 +18,7 @@ LAYOUTS := $(DRAWN:%=$(BUILD)/gds/%.gds)
 PICTURES := $(DRAWN:%=doc/%_layout.png)
 CONFIGS := signoff/wold_tx.toml $(DRAWN:%=signoff/%.toml)
 
-.PHONY: all netlists layout extraction picture rtl unit signoff test main clean venv crossings
+.PHONY: all netlists layout extraction picture rtl unit signoff test main clean venv crossings plots
 
 all: venv netlists layout extraction rtl $(BUILD)/stress_nodes.spice $(BUILD)/tx_top_windows.spice
 
@@ -68,6 +68,14 @@ $(BUILD)/extracted/pa_core_well.spice: $(VENV)/installed $(BUILD)/gds/pa_core.gd
 	@python3 -m measure.well $(BUILD)/gds/pa_core.gds $(@D)/magic/pa_core.spice >$(@D)/pa_core_junction.spice
 	@python3 -m measure.fingers $(BUILD)/netlist/pa_core_lvs.spice $(@D)/pa_core_junction.spice >$@.new
 	@mv $@.new $@
+
+# Draw the datasheet's curves from the last make signoff
+# Matplotlib is needed here alone, so CI does not install it.
+PLOT_LABEL ?= extracted pa_core and bias, run of $(shell git rev-parse --short HEAD)
+
+plots: venv
+	@$(VENV)/bin/python -m pip install --quiet --disable-pip-version-check matplotlib
+	python3 -m doc.plots --run $(BUILD)/signoff/wold_tx/spec --out doc --label "$(PLOT_LABEL)"
 
 # Picture the drawn blocks for the documents
 picture: $(PICTURES)

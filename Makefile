@@ -18,7 +18,7 @@ LAYOUTS := $(DRAWN:%=$(BUILD)/gds/%.gds)
 PICTURES := $(DRAWN:%=doc/%_layout.png)
 CONFIGS := signoff/wold_tx.toml $(DRAWN:%=signoff/%.toml)
 
-.PHONY: all netlists layout extraction picture rtl unit signoff test main clean venv crossings plots
+.PHONY: all netlists layout extraction picture rtl unit signoff test main clean venv crossings plots lowered-supply
 
 all: venv netlists layout extraction rtl $(BUILD)/stress_nodes.spice $(BUILD)/tx_top_windows.spice
 
@@ -131,6 +131,10 @@ main: all
 # Run every block's bench at the crossing corners, outside CI
 crossings: all
 	python3 -m measure.crossings --config crossings/wold_tx_crossings.toml --record crossings/record.md
+
+# Record what the self-test catches as the supply falls, outside CI
+lowered-supply: all
+	python3 -m measure.lowered_supply --out $(BUILD)/lowered_supply --record crossings/lowered_supply.md
 
 clean:
 	rm -rf $(BUILD)

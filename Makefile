@@ -18,7 +18,7 @@ LAYOUTS := $(DRAWN:%=$(BUILD)/gds/%.gds)
 PICTURES := $(DRAWN:%=doc/%_layout.png)
 CONFIGS := signoff/wold_tx.toml $(DRAWN:%=signoff/%.toml)
 
-.PHONY: all netlists layout extraction picture rtl unit signoff test main clean venv crossings
+.PHONY: all netlists layout extraction picture rtl unit signoff test main clean venv crossings flow
 
 all: venv netlists layout extraction rtl $(BUILD)/stress_nodes.spice $(BUILD)/tx_top_windows.spice
 
@@ -119,6 +119,19 @@ test: unit signoff
 # Run the whole circuit at the typical corner
 main: all
 	signoff sim signoff/wold_tx.toml tx_top --corner tt
+
+# Run the sequencer through the stock OpenROAD flow, in build/flow
+flow:
+	python3 -m measure.flow
+
+# Picture the sequencer's routed layout
+SEQUENCER_GDS := $(BUILD)/flow/results/sky130hd/test_sequencer/base/6_final.gds
+
+$(SEQUENCER_GDS): rtl/test_sequencer.sv flow/test_sequencer/config.mk flow/test_sequencer/constraint.sdc measure/flow.py
+	python3 -m measure.flow
+
+doc/test_sequencer_layout.png: $(VENV)/installed $(SEQUENCER_GDS) layout/picture.py
+	python3 layout/picture.py $(SEQUENCER_GDS) $@
 
 # Run every block's bench at the crossing corners, outside CI
 crossings: all

@@ -69,9 +69,9 @@ The figures below come from the run `make signoff` (`signoff run signoff/wold_tx
 | Output at -6 dBm drive, whole circuit (tx_top) | at least 4 dBm | 7.96 dBm | ss_hot | extracted pa_core and bias |
 | Self-test latches pass with drive, fail without (tx_top) | 1 | 1 | tt | extracted pa_core and bias |
 | IMD3, model, and agreement with the transistors | -30 dBc, 0.5 dB | not built | | model |
-| Logic bench, reset test, flow slack and routing | 0 failures, 0 ns | not built | | |
+| Logic bench and reset test | 0 failures | not built | | |
 
-The same run signed off signoff/pa_core.toml and signoff/bias.toml with SIGNOFF PASS, and the whole-transmitter configuration ended SIGNOFF OPEN with the model, logic and flow rows open in signoff/pending. OP1dB at ss_hot is 8.69 dBm, 0.69 dB above its limit, and the design aimed at 9 dBm. The stress rows have the least margin, both at M1's drain at ff_cold, where V_X is highest. The match_out loss that tx_power prints is 0.87 dB at tt against a 0.6 dB budget, because the drain capacitance is 0.44 pF rather than the 0.25 pF that the budget assumed.
+The same run signed off signoff/pa_core.toml and signoff/bias.toml with SIGNOFF PASS, and the whole-transmitter configuration ended SIGNOFF OPEN with the model, logic and flow rows open in signoff/pending. The flow rows have since been run on their own, and their figures stand under Sequencer layout. OP1dB at ss_hot is 8.69 dBm, 0.69 dB above its limit, and the design aimed at 9 dBm. The stress rows have the least margin, both at M1's drain at ff_cold, where V_X is highest. The match_out loss that tx_power prints is 0.87 dB at tt against a 0.6 dB budget, because the drain capacitance is 0.44 pF rather than the 0.25 pF that the budget assumed.
 
 ## Test mode
 
@@ -79,6 +79,7 @@ The tester holds PD high and raises TEST_EN. The sequencer requests bias with TE
 
 | Rule | Value |
 |---|---|
+| RST_N release | while TEST_EN is low |
 | STROBE high and low time | at least 3 CLK periods (94 ns at 32 MHz) |
 | Results valid after a rising STROBE edge | 5 CLK periods (156 ns). Wait this long and do not wait for TEST_DONE, which stays high from the first strobe. |
 | Gap after a new TSEL | all mux gates open for 4 CLK periods, so that ATEST discharges before the next input |
@@ -94,7 +95,7 @@ The tester holds PD high and raises TEST_EN. The sequencer requests bias with TE
 
 ## Running it
 
-You need the machine's tools: ngspice 45, xschem, Magic, Icarus Verilog, the SKY130 kit under PDK_ROOT, Python 3 with NumPy and pytest, and `signoff`, the sign-off command installed on this machine. The project uses `signoff` as its sign-off tool and writes no check of its own for what it judges. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list in signoff/pending.
+You need the machine's tools: ngspice 45, xschem, Magic, Icarus Verilog, the SKY130 kit under PDK_ROOT, OpenROAD-flow-scripts under FLOW_HOME with OpenROAD, Yosys and KLayout, Python 3 with NumPy and pytest, and `signoff`, the sign-off command installed on this machine. The project uses `signoff` as its sign-off tool and writes no check of its own for what it judges. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list in signoff/pending.
 
 Run the whole circuit at the typical corner, started by the sequencer, and print its figures:
 
@@ -153,6 +154,38 @@ The settling bar is the transmitter's bias_settle row, half the sequencer's 1.0 
 
 VG2 settles 33 to 45 ns later on the extracted layout, and the whole delay is in the release, since VG2 settles in the same time after HOLD falls. It comes from the wiring capacitance of the enable and release chain, whose drivers are small. A copy of the tt run with every wiring capacitor removed releases at 0.055 us, as the schematic does. With only the 67 fF on ENABLE_LATE kept, it releases 18 ns later, because the late pull-up M_LATE_P (W 0.42, L 1) that charges it is weak by design. The mirror nodes NB (152 fF), IREF (108 fF), PC (102 fF) and PB (91 fF) add about 13 ns by themselves. The replica current settles within 0.150 us on the extracted layout and 0.111 us on the schematic, both worst at ss_hot.
 
+## Sequencer layout
+
+The test sequencer is placed and routed by the stock OpenROAD-flow-scripts flow on its sky130hd platform. Its design folder, flow/test_sequencer, holds a config.mk and a constraint.sdc, as the flow's own design folders do. The flow reads rtl/test_sequencer.sv with its own Verilog reader and runs CLK at 32 MHz (31.25 ns). It repairs and times two corners of the cell library, slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V), which bound the 1.6 to 1.95 V of VDDD. The SDC derates every delay by 5 %, early by 0.95 and late by 1.05.
+
+TEST_EN, STROBE, TSEL and the comparators' CMP_HI and CMP_LO have no phase to CLK, and each meets a two-flop synchroniser. The SDC still times them against CLK with an input delay of a fifth of the period, which keeps the wire from each pin to its first stage short. RST_N is timed in the same way. The tester releases it while TEST_EN is low, and until TEST_EN has passed its synchroniser every output stays low and every register is reloaded each cycle, so a release near a CLK edge costs at most one cycle. The outputs carry an output delay of a fifth of the period and a 10 fF load.
+
+Run the flow in build/flow and print its figures:
+
+```
+make flow
+```
+
+measure/flow.py runs the flow one step at a time on two threads, then the platform's KLayout DRC, and reads the flow's own reports. The slacks come from the final report's metrics, where OpenSTA takes the worst over both corners, and the script fails unless that report loaded both corners and an SDC with the derate. The violations are those that the detailed router left plus the items of the KLayout DRC. The script fails, and prints no figure, when a step fails or a report is missing or cannot be read. signoff runs the same script as the bench flow, in its own run folder.
+
+The figures below come from the run `signoff sim signoff/wold_tx.toml flow --corner tt --samples 0` of this revision, on the routed layout with OpenRCX's extracted parasitics. The flow took 80 s on two threads, DRC included, on a machine shared with other runs. An OpenSTA session on the final database and SPEF, one corner at a time with the same SDC, gave the same worst slacks.
+
+| Figure | Limit | Result | Where |
+|---|---|---|---|
+| Worst setup slack, both corners, 5 % derate (flow_setup) | at least 0 ns | 21.546 ns | slow corner, to the output MUX_SEL[0] |
+| Worst hold slack, both corners, 5 % derate (flow_hold) | at least 0 ns | 0.210 ns | fast corner, between the two stages of a synchroniser |
+| Detailed-routing and DRC violations (flow_route) | at most 0 | 0 | |
+| Cells, fillers aside | | 126: 27 flip-flops, 51 gates, 16 buffers (15 of them at the ports), 4 in the clock tree and 28 taps | |
+| Core | | 2,297 um2, 54 % of it cells | |
+
+![Sequencer layout](doc/test_sequencer_layout.png)
+
+The picture is drawn by layout/picture.py from the flow's GDS. Redraw it, which runs the flow when its inputs have changed, with:
+
+```
+make doc/test_sequencer_layout.png
+```
+
 ## Layout of the repository
 
 | Folder | Contents |
@@ -160,10 +193,11 @@ VG2 settles 33 to 45 ns later on the extracted layout, and the whole delay is in
 | xschem | Leaf schematics: pa_core, pa_core_bodytied, bias, detector, comparator, test_mux |
 | spice | Levels above the leaves: coil, match_in, match_out, well_junction, test_sequencer, wold_tx |
 | rtl | The test sequencer in SystemVerilog and its co-simulation wrapper |
+| flow | The sequencer's design folder for OpenROAD-flow-scripts |
 | benches | ngspice decks: tx_power, tx_sparam, tx_idle, tx_top, and bias_start for the bias block alone |
 | layout | Magic scripts of the pa_core and bias layouts and the script that draws their pictures |
-| measure | Measurement code that the benches call: compression, stability, stress, detector law |
-| tests | Tests of the measurement code and the sequencer's unit bench |
+| measure | Measurement code that the benches call: compression, stability, stress, detector law, and the flow script |
+| tests | Tests of the measurement code, the flow script's report reading and the sequencer's unit bench, with their written inputs in tests/cases |
 | signoff | The sign-off configurations (wold_tx for the whole transmitter, pa_core and bias for the drawn blocks), the locked limits and the pending list |
 | crossings | The crossing configuration and its committed record |
 | doc | Design review table, design notes, the pa_core layout guide and the layout pictures |

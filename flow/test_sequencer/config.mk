@@ -14,6 +14,7 @@ PDK_ROOT ?= /opt/pdk
 export CORNERS = slow fast
 export SLOW_LIB_FILES = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__ss_100C_1v60.lib
 export FAST_LIB_FILES = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__ff_n40C_1v95.lib
+# Keep 0.1 ns of hold margin in repair, against the change from estimated to extracted wires.
 export HOLD_SLACK_MARGIN = 0.1
 
 # Floorplan

@@ -18,7 +18,7 @@ LAYOUTS := $(DRAWN:%=$(BUILD)/gds/%.gds)
 PICTURES := $(DRAWN:%=doc/%_layout.png)
 CONFIGS := signoff/wold_tx.toml $(DRAWN:%=signoff/%.toml)
 
-.PHONY: all netlists layout extraction picture rtl unit signoff test main clean venv crossings flow
+.PHONY: all netlists layout extraction picture rtl unit signoff test main clean venv crossings
 
 all: venv netlists layout extraction rtl $(BUILD)/stress_nodes.spice $(BUILD)/tx_top_windows.spice
 
@@ -121,6 +121,7 @@ main: all
 	signoff sim signoff/wold_tx.toml tx_top --corner tt
 
 # Run the sequencer through the stock OpenROAD flow, in build/flow
+.PHONY: flow
 flow:
 	python3 -m measure.flow
 

@@ -128,6 +128,20 @@ test: unit signoff
 main: all
 	signoff sim signoff/wold_tx.toml tx_top --corner tt
 
+# Run the sequencer through the stock OpenROAD flow, in build/flow
+.PHONY: flow
+flow:
+	python3 -m measure.flow
+
+# Picture the sequencer's routed layout
+SEQUENCER_GDS := $(BUILD)/flow/results/sky130hd/test_sequencer/base/6_final.gds
+
+$(SEQUENCER_GDS): rtl/test_sequencer.sv flow/test_sequencer/config.mk flow/test_sequencer/constraint.sdc measure/flow.py
+	python3 -m measure.flow
+
+doc/test_sequencer_layout.png: $(VENV)/installed $(SEQUENCER_GDS) layout/picture.py
+	python3 layout/picture.py $(SEQUENCER_GDS) $@
+
 # Run every block's bench at the crossing corners, outside CI
 crossings: all
 	python3 -m measure.crossings --config crossings/wold_tx_crossings.toml --record crossings/record.md

@@ -18,7 +18,7 @@ LAYOUTS := $(DRAWN:%=$(BUILD)/gds/%.gds)
 PICTURES := $(DRAWN:%=doc/%_layout.png)
 CONFIGS := signoff/wold_tx.toml $(DRAWN:%=signoff/%.toml)
 
-.PHONY: all netlists layout extraction picture rtl unit signoff test main clean venv crossings
+.PHONY: all netlists layout extraction picture rtl unit signoff test main clean venv crossings model-run
 
 all: venv netlists layout extraction rtl $(BUILD)/stress_nodes.spice $(BUILD)/tx_top_windows.spice
 
@@ -104,6 +104,12 @@ $(BUILD)/rtl/test_sequencer.vvp: rtl/test_sequencer.sv rtl/test_sequencer_cosim.
 	@mkdir -p $(@D)
 	@echo "compile sequencer"
 	@iverilog -g2012 -o $@ $^
+
+# Print the model's figures on a table
+MODEL_TABLE ?= tests/cases/rapp_table.txt
+
+model-run: venv
+	python3 -m measure.model_run $(MODEL_TABLE)
 
 # Test the measurement code
 unit: venv

@@ -92,9 +92,52 @@ The tester holds PD high and raises TEST_EN. The sequencer requests bias with TE
 | 2 | VG1 |
 | 3 | VG2 |
 
+## Model
+
+rtl/wold_tx_model.sv is a real-number SystemVerilog model of the macro for the chip's simulations. RF is a complex envelope at 2.44 GHz in real I and Q, in peak volts. The model looks up gain and AM-PM against the input amplitude in a table of the whole transmitter at one corner, and it runs the sequencer's own RTL, rtl/test_sequencer.sv. The bias turns on when PD is low or TEST_BIAS is high, with IREF above 10 uA and every rail present, and the stage then waits SETTLE_NS before it amplifies. Power-down, a missing reference or a missing rail gives no RF output, and VG1, VG2, REP and DET read 0 V. DET follows the detector law, REP + U ln I0(k |RFOUT| / U), and each comparator is high while DET is above its threshold.
+
+| Port | Type | Meaning |
+|---|---|---|
+| rfin_i, rfin_q | input real | Incident-wave envelope at RFIN, peak volts |
+| rfout_i, rfout_q | output real | Envelope of the fundamental across the 50 ohm load at RFOUT, peak volts |
+| vdd_pa, vdda, vddd | input real | Supplies in volts |
+| iref | input real | Reference current in amperes |
+| pd, test_en, clk, rst_n, strobe, tsel[1:0] | input logic | As the macro's pins |
+| vth_hi, vth_lo | input real | Comparator thresholds in volts |
+| atest | output real | Test mux pad in volts, 0 V with every gate open |
+| test_pass, test_fail, test_done | output logic | Self-test results from the sequencer |
+
+| Parameter | Default | Meaning |
+|---|---|---|
+| TABLE_FILE | wold_tx_table.txt | Path of the table. Give a string literal or an untyped parameter, because Icarus 13 cannot pass a typed string parameter on. |
+| SETTLE_NS | 400 | Bias settling from the enable edge, after the extracted 0.383 us at ss_hot |
+| GAIN_OFFSET_DB | 0 | Scales the output, negative for a part short on gain |
+| COMPRESSION_OFFSET_DB | 0 | Moves AM-AM and AM-PM this many dB earlier in drive and keeps the small-signal gain |
+| DETECTOR_SLOPE, DETECTOR_COUPLING | 0.0536 V, 0.447 | U and k of the detector law |
+| REP_V, VG1_V, VG2_V | 0.35 V, 1.02 V, 1.97 V | Replica level and bias levels |
+| IREF_MIN, ANALOG_RAIL_MIN, LOGIC_RAIL_MIN | 10 uA, 1.5 V, 1.0 V | Levels below which the bias stays off |
+
+The table is plain text. Lines that begin with `#` are comments, and every other line holds three numbers, one row a drive step in rising input amplitude. The model stops with $fatal when the file is missing or empty, or when a line does not parse.
+
+| Column | Meaning |
+|---|---|
+| input_peak_v | Peak amplitude of the incident wave at RFIN, half the 50 ohm source's peak EMF, so the available power is input_peak_v^2 / 100 |
+| output_peak_v | Peak amplitude of the fundamental at RFOUT across 50 ohm |
+| phase_deg | Phase of the output fundamental less the EMF's, unwrapped along the table |
+
+The gain and phase are interpolated linearly in amplitude between rows. Below the first row the gain is the first row's, and beyond the last row the output amplitude and phase are the last row's. The model has no memory, supply dependence, temperature, harmonics or package, so its IMD3 at a 2 MHz tone spacing comes from the static AM-AM and AM-PM alone. The header of the file lists everything that it leaves out.
+
+Print the model's small-signal gain, output 1 dB compression and IMD3 on a table:
+
+```
+python3 -m measure.model_run TABLE
+```
+
+It compiles benches/model_tb.sv in Icarus, lowers PD and shows that the output is off until the settle time and holds after it. It then steps a single tone across the table in 0.05 dB steps and finds the 1 dB point with the same code as tx_power. For IMD3 it drives two tones 1 MHz either side of the carrier, adjusts the drive until each tone leaves at 0 dBm within 0.01 dB, and takes the worse third-order product from a DFT of 256 samples over one 1 us period. It exits non-zero when the harness does not compile, the table is bad, the gain never falls 1 dB within the table or the tones cannot be reached. On the Rapp-law test table tests/cases/rapp_table.txt it prints 15.000 dB of gain, 9.403 dBm at 1 dB compression and -35.15 dBc of IMD3 in well under a second. These are figures of the model on a test table, not of the design.
+
 ## Running it
 
-You need the machine's tools: ngspice 45, xschem, Magic, Icarus Verilog, the SKY130 kit under PDK_ROOT, Python 3 with NumPy and pytest, and `signoff`, the sign-off command installed on this machine. The project uses `signoff` as its sign-off tool and writes no check of its own for what it judges. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list in signoff/pending.
+You need the machine's tools: ngspice 45, xschem, Magic, Icarus Verilog, Verilator for lint, the SKY130 kit under PDK_ROOT, Python 3 with NumPy and pytest, and `signoff`, the sign-off command installed on this machine. The project uses `signoff` as its sign-off tool and writes no check of its own for what it judges. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list in signoff/pending.
 
 Run the whole circuit at the typical corner, started by the sequencer, and print its figures:
 
@@ -159,11 +202,11 @@ VG2 settles 33 to 45 ns later on the extracted layout, and the whole delay is in
 |---|---|
 | xschem | Leaf schematics: pa_core, pa_core_bodytied, bias, detector, comparator, test_mux |
 | spice | Levels above the leaves: coil, match_in, match_out, well_junction, test_sequencer, wold_tx |
-| rtl | The test sequencer in SystemVerilog and its co-simulation wrapper |
-| benches | ngspice decks: tx_power, tx_sparam, tx_idle, tx_top, and bias_start for the bias block alone |
+| rtl | The test sequencer in SystemVerilog, its co-simulation wrapper and the real-number model |
+| benches | ngspice decks: tx_power, tx_sparam, tx_idle, tx_top, and bias_start for the bias block alone, and the model's Icarus harness model_tb |
 | layout | Magic scripts of the pa_core and bias layouts and the script that draws their pictures |
 | measure | Measurement code that the benches call: compression, stability, stress, detector law |
-| tests | Tests of the measurement code and the sequencer's unit bench |
+| tests | Tests of the measurement code, the sequencer's and the model's unit benches, and their inputs in tests/cases |
 | signoff | The sign-off configurations (wold_tx for the whole transmitter, pa_core and bias for the drawn blocks), the locked limits and the pending list |
 | crossings | The crossing configuration and its committed record |
 | doc | Design review table, design notes, the pa_core layout guide and the layout pictures |

@@ -133,7 +133,7 @@ Print the model's small-signal gain, output 1 dB compression and IMD3 on a table
 python3 -m measure.model_run TABLE
 ```
 
-It compiles benches/model_tb.sv in Icarus, lowers PD and shows that the output is off until the settle time and holds after it. It then steps a single tone across the table in 0.05 dB steps and finds the 1 dB point with the same code as tx_power. For IMD3 it drives two tones 1 MHz either side of the carrier, adjusts the drive until each tone leaves at 0 dBm within 0.01 dB, and takes the worse third-order product from a DFT of 256 samples over one 1 us period. It exits non-zero when the harness does not compile, the table is bad, the gain never falls 1 dB within the table or the tones cannot be reached. On the Rapp-law test table tests/cases/rapp_table.txt it prints 15.000 dB of gain, 9.403 dBm at 1 dB compression and -35.15 dBc of IMD3 in well under a second. These are figures of the model on a test table, not of the design.
+It compiles benches/model_tb.sv in Icarus, lowers PD and shows that the output is off until the settle time and holds after it. It then steps a single tone across the table in 0.05 dB steps and finds the 1 dB point with the same code as tx_power. For IMD3 it drives two tones 1 MHz either side of the carrier, adjusts the drive until each tone leaves at 0 dBm within 0.01 dB, and takes the worse third-order product from a DFT of 256 samples over one 1 us period. It exits non-zero when the harness does not compile, the table is bad, the gain never falls 1 dB within the table or the tones cannot be reached. The run `make model-run` of this revision, which reads the Rapp-law test table tests/cases/rapp_table.txt, printed 15.000 dB of gain, 9.403 dBm at 1 dB compression and -35.15 dBc of IMD3 in 0.1 s. These figures come from the model on a test table, not from the design.
 
 ## Running it
 

@@ -159,9 +159,11 @@ module wold_tx_model #(
   );
 
   // Enable the bias
+  // The bias block's own gate takes the raw TEST_EN pin beside TEST_BIAS, so a
+  // falling TEST_EN turns the stage off even while CLK is stopped.
   logic rails_on, bias_on;
   assign rails_on = vdd_pa > ANALOG_RAIL_MIN && vdda > ANALOG_RAIL_MIN && vddd > LOGIC_RAIL_MIN;
-  assign bias_on = (!pd || test_bias) && iref > IREF_MIN && rails_on;
+  assign bias_on = (!pd || (test_bias && test_en)) && iref > IREF_MIN && rails_on;
 
   // Turn the stage on SETTLE_NS after BIAS_ON rises, as a step
   // A BIAS_ON that falls during the wait starts the wait again from its next rise.

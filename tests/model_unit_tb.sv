@@ -28,7 +28,9 @@ module model_unit_tb #(
       .VG2_V(Vg2V)
   ) dut (.*);
 
-  always #(Period / 2) clk = ~clk;
+  bit clock_running = 1'b1;
+
+  always #(Period / 2) if (clock_running) clk = ~clk;
 
   task automatic check(input bit condition, input string what);
     if (condition) $display("ok: %s", what);
@@ -136,6 +138,17 @@ module model_unit_tb #(
     vth_lo = det + 0.01;
     strobe_once();
     check(test_fail && !test_pass, "fail with DET below the window");
+
+    // Stop CLK with TEST_BIAS high, then lower TEST_EN
+    clock_running = 1'b0;
+    #(2 * Period);
+    check(dut.test_bias === 1'b1 && !output_off(), "stage on with CLK stopped and TEST_BIAS high");
+    test_en = 1'b0;
+    #1;
+    check(dut.test_bias === 1'b1 && output_off(), "TEST_EN turns the stage off with CLK stopped");
+    clock_running = 1'b1;
+    test_en = 1'b1;
+    #(40 * Period);
 
     // Leave test mode
     test_en = 1'b0;

@@ -94,7 +94,7 @@ The tester holds PD high and raises TEST_EN. The sequencer requests bias with TE
 
 ## Model
 
-rtl/wold_tx_model.sv is a real-number SystemVerilog model of the macro for the chip's simulations. RF is a complex envelope at 2.44 GHz in real I and Q, in peak volts. The model looks up gain and AM-PM against the input amplitude in a table of the whole transmitter at one corner, and it runs the sequencer's own RTL, rtl/test_sequencer.sv. The bias turns on when PD is low or TEST_BIAS is high, with IREF above 10 uA and every rail present, and the stage then waits SETTLE_NS before it amplifies. Power-down, a missing reference or a missing rail gives no RF output, and VG1, VG2, REP and DET read 0 V. DET follows the detector law, REP + U ln I0(k |RFOUT| / U), and each comparator is high while DET is above its threshold.
+rtl/wold_tx_model.sv is a real-number SystemVerilog model of the macro for the chip's simulations. RF is a complex envelope at 2.44 GHz in real I and Q, in peak volts. The model looks up gain and AM-PM against the input amplitude in a table of the whole transmitter at one corner, and it runs the sequencer's own RTL, rtl/test_sequencer.sv. The bias turns on when PD is low, or when TEST_BIAS and the TEST_EN pin are both high, with IREF above 10 uA and every rail present, and the stage then waits SETTLE_NS before it amplifies. Power-down, a missing reference or a missing rail gives no RF output, and VG1, VG2, REP and DET read 0 V. DET follows the detector law, REP + U ln I0(k |RFOUT| / U), and each comparator is high while DET is above its threshold.
 
 | Port | Type | Meaning |
 |---|---|---|

@@ -62,6 +62,10 @@ Each note records a design failure met while building wold-tx, with its cause an
 
 **ATEST charge sharing.** The 10 pF pad at VG2's level lifted DET and REP when the mux switched to them, and they could then fall only at the 20 uA sink current, taking about 800 ns. The mux now discharges ATEST while all selects are low, and the sequencer opens every gate for four clock periods after a new selection.
 
+## Model
+
+**Model bias gate without TEST_EN.** The model formed its bias enable as not PD or TEST_BIAS, while the bias block's own gate also takes the raw TEST_EN pin. With CLK stopped the sequencer keeps TEST_BIAS high, so in the model a falling TEST_EN left the stage on where the circuit turns it off. The model's enable is now not PD, or TEST_BIAS and TEST_EN, and the model's unit bench stops CLK, lowers TEST_EN and checks that the stage turns off.
+
 ## Layout
 
 **Resistor implant lost from the GDS.** With `drc style drc(full)` loaded before `gds write`, Magic wrote the poly resistors without their implant, and LVS then saw plain poly. Magic's full rules switch the output style to one that drops that layer. layout/bias.tcl writes the GDS first and runs its own DRC after.

@@ -18,7 +18,7 @@ LAYOUTS := $(DRAWN:%=$(BUILD)/gds/%.gds)
 PICTURES := $(DRAWN:%=doc/%_layout.png)
 CONFIGS := signoff/wold_tx.toml $(DRAWN:%=signoff/%.toml)
 
-.PHONY: all netlists layout extraction picture rtl unit signoff test main clean venv crossings model-run
+.PHONY: all netlists layout extraction picture rtl unit signoff test main clean venv crossings model-run logic
 
 all: venv netlists layout extraction rtl $(BUILD)/stress_nodes.spice $(BUILD)/tx_top_windows.spice
 
@@ -110,6 +110,12 @@ MODEL_TABLE ?= tests/cases/rapp_table.txt
 
 model-run: venv
 	python3 -m measure.model_run $(MODEL_TABLE)
+
+# Run the logic bench and the reset test around the model
+LOGIC_TABLE ?= tests/cases/rapp_table.txt
+
+logic:
+	python3 -m measure.logic_bench $(LOGIC_TABLE) --work $(BUILD)/logic
 
 # Test the measurement code
 unit: venv

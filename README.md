@@ -48,7 +48,7 @@ Keep VSS and VSS_PA on separate bond wires and join them only on the board. If t
 
 ## Results
 
-The figures below come from the run `make signoff` (`signoff run signoff/wold_tx.toml`) of commit 93eb735, whose circuits this revision keeps unchanged. pa_core and bias ran as their extracted layouts, with Magic's wiring capacitance and no wire resistance. The detector, comparators, test mux and the sequencer's gates ran as schematics, since they are not drawn yet, and for that reason signoff's own table calls every row met on the schematic. The rows ran at the five corners (tt, ss_hot, ss_cold, ff_cold, ff_hot) through the package above, and the mismatch rows ran 8 samples at tt. The worst corner is named. No figure comes from the model yet, and the rows that need it stand in signoff/pending.
+The figures below come from the run `make signoff` (`signoff run signoff/wold_tx.toml`) of commit 93eb735, whose circuits this revision keeps unchanged. pa_core and bias ran as their extracted layouts, with Magic's wiring capacitance and no wire resistance. The detector, comparators, test mux and the sequencer's gates ran as schematics, since they are not drawn yet, and for that reason signoff's own table calls every row met on the schematic. The rows ran at the five corners (tt, ss_hot, ss_cold, ff_cold, ff_hot) through the package above, and the mismatch rows ran 8 samples at tt. The worst corner is named. No figure comes from the model yet, and the rows that need it stand in signoff/pending. The two logic rows come from the run `signoff sim signoff/wold_tx.toml logic --corner tt --samples 0` of this revision, which section Logic bench describes.
 
 | Row | Limit | Worst figure | Where | Source |
 |---|---|---|---|---|
@@ -69,7 +69,9 @@ The figures below come from the run `make signoff` (`signoff run signoff/wold_tx
 | Output at -6 dBm drive, whole circuit (tx_top) | at least 4 dBm | 7.96 dBm | ss_hot | extracted pa_core and bias |
 | Self-test latches pass with drive, fail without (tx_top) | 1 | 1 | tt | extracted pa_core and bias |
 | IMD3, model, and agreement with the transistors | -30 dBc, 0.5 dB | not built | | model |
-| Logic bench, reset test, flow slack and routing | 0 failures, 0 ns | not built | | |
+| Failed checks of the logic bench (logic) | 0 | 0 of 170 checks | no corners | model on the Rapp test table, sequencer RTL |
+| Outputs unknown after reset (logic) | 0 | 0 | no corners | model with the sequencer's RTL and its Yosys gate netlist |
+| Flow slack and routing | 0 ns | not built | | |
 
 The same run signed off signoff/pa_core.toml and signoff/bias.toml with SIGNOFF PASS, and the whole-transmitter configuration ended SIGNOFF OPEN with the model, logic and flow rows open in signoff/pending. OP1dB at ss_hot is 8.69 dBm, 0.69 dB above its limit, and the design aimed at 9 dBm. The stress rows have the least margin, both at M1's drain at ff_cold, where V_X is highest. The match_out loss that tx_power prints is 0.87 dB at tt against a 0.6 dB budget, because the drain capacitance is 0.44 pF rather than the 0.25 pF that the budget assumed.
 
@@ -134,6 +136,45 @@ python3 -m measure.model_run TABLE
 ```
 
 It compiles benches/model_tb.sv in Icarus, lowers PD and shows that the output is off until the settle time and holds after it. It then steps a single tone across the table in 0.05 dB steps and finds the 1 dB point with the same code as tx_power. For IMD3 it drives two tones 1 MHz either side of the carrier, adjusts the drive until each tone leaves at 0 dBm within 0.01 dB, and takes the worse third-order product from a DFT of 256 samples over one 1 us period. It exits non-zero when the harness does not compile, the table is bad, the gain never falls 1 dB within the table or the tones cannot be reached. The run `make model-run` of this revision, which reads the Rapp-law test table tests/cases/rapp_table.txt, printed 15.000 dB of gain, 9.403 dBm at 1 dB compression and -35.15 dBc of IMD3 in 0.1 s. These figures come from the model on a test table, not from the design.
+
+## Logic bench
+
+benches/logic_tb.sv is a self-checking SystemVerilog bench of the production test in Icarus. It places three copies of the model side by side, each running the sequencer's RTL, with the same table. They share every pin except VTH_HI and VTH_LO, which the tester sets for each part from that part's own REP reading.
+
+| Part | Model offset | Small-drive output (window -4 to 12 dBm) | Function-drive output (window from 6 dBm) | Expected result |
+|---|---|---|---|---|
+| good part | none | 2.96 dBm | 8.42 dBm | TEST_PASS after both strobes |
+| part short on gain | GAIN_OFFSET_DB -10, 5.0 dB of gain | -7.04 dBm | -1.58 dBm | TEST_FAIL after the small-drive strobe |
+| part short on compression | COMPRESSION_OFFSET_DB 8, OP1dB 1.4 dBm | 1.77 dBm | 3.41 dBm | TEST_FAIL after the function-drive strobe |
+
+The offsets come from the test table's 15.0 dB of gain and 9.40 dBm of OP1dB. They put each faulty part more than 2 dB beyond what the tester accepts, which is 8 dB of gain and 6 dBm at the function drive, each the limit less the detector's 2 dB. If you change the table, check that the offsets still do so.
+
+The tester follows section Test mode. It runs CLK at 32 MHz with a period of 31.25 ns, resets with PD high, raises TEST_EN and waits 40 periods. It then reads REP through ATEST with TSEL = 1 after the mux gap, and sets each window from REP and the detector law, written out in the bench. It strobes at -12 dBm of available drive with the window -4 to 12 dBm of output, and at -6 dBm with the window from 6 dBm up to the 0.95 V pin limit. STROBE is high and low for 3 periods each, and the results are read 5 periods after the rising edge.
+
+| Case | Checks | What it shows |
+|---|---|---|
+| start | 6 | Results clear after reset, and no RF output or ATEST with PD high |
+| good part | 7 | Settled REP, windows within 0.2 to 0.95 V, TEST_PASS after each strobe |
+| part short on gain | 5 | Gain under 6 dB, TEST_FAIL after the small-drive strobe and after every later strobe |
+| part short on compression | 5 | TEST_PASS after the small-drive strobe, TEST_FAIL after the function-drive strobe, and still after a later small-drive strobe inside its window |
+| strobes during the settle count | 18 | Five strobes during the count are ignored, and the first strobe after it is taken |
+| TEST_EN falling mid-sequence | 21 | The RF output stops at once with PD high, every result clears, ATEST opens, and PD alone then turns the stage on and off |
+| short STROBE | 31 | A pulse between two clock edges is ignored, pulses of one and two periods at three phases are each taken at most once, and no result goes unknown |
+| CLK stopping | 26 | Results hold with CLK stopped, a strobe then is not taken, the test completes once CLK is back, and a falling TEST_EN turns the stage off with CLK stopped |
+| TSEL changing | 39 | ATEST reads 0 V 3.5 and 5.5 periods after each new TSEL, then DET, REP, VG1 or VG2 |
+| PD changing during a test | 12 | PD falling and rising with TEST_EN high never stops the RF output or changes a result |
+
+The bench prints each check, names the case of each failure, and ends with `logic bench: 170 checks, 0 failures`. It stops with $fatal after 8000 clock periods. The short-STROBE case counts the strobes that each sequencer takes at its own latch enable, since a second take of one pulse shows in no output. No part reads above its window's top, so the upper comparator's path is checked by the sequencer's unit bench and by tx_top, not here.
+
+benches/reset_tb.sv powers the model and sequencer up with every logic pin unknown. It lowers RST_N with the clock stopped, runs the clock with RST_N low and the other pins still unknown, and then sets the pins idle and releases RST_N. After each step it counts the unknown outputs, which are TEST_PASS, TEST_FAIL and TEST_DONE, RFOUT and ATEST when they are not a number, and the sequencer's TEST_BIAS and four mux selects. The model turns an unknown select into an open gate, so ATEST alone would hide it. The test runs on the RTL and on a netlist that Yosys maps to sky130_fd_sc_hd cells, simulated with the kit's functional cell models, because RTL can hide an unknown state that gates carry. That netlist is the bench's own mapping, not the one from the OpenROAD flow.
+
+Run both and print their counts:
+
+```
+make logic
+```
+
+It runs `python3 -m measure.logic_bench TABLE --work build/logic`, which compiles and runs both benches and prints `failures = N` and `unknown_outputs = N`, the second summed over the RTL and the gate netlist. It exits non-zero and prints no figure when a bench does not compile, does not reach its last line, or prints a line that cannot be read. signoff runs it once as the command bench logic, which has no corners. The run `signoff sim signoff/wold_tx.toml logic --corner tt --samples 0` of this revision gave 0 failures of 170 checks and 0 unknown outputs on both the RTL and the gate netlist, in under 2 s. These figures come from the model on the Rapp-law test table, tests/cases/rapp_table.txt, until the transistors' table at tt is committed. The planted fault tests/faults/sequencer_fail_not_sticky.patch makes TEST_FAIL follow the last strobe only, and the same bench then counts 1 failure.
 
 ## Running it
 
@@ -203,7 +244,7 @@ VG2 settles 33 to 45 ns later on the extracted layout, and the whole delay is in
 | xschem | Leaf schematics: pa_core, pa_core_bodytied, bias, detector, comparator, test_mux |
 | spice | Levels above the leaves: coil, match_in, match_out, well_junction, test_sequencer, wold_tx |
 | rtl | The test sequencer in SystemVerilog, its co-simulation wrapper and the real-number model |
-| benches | ngspice decks: tx_power, tx_sparam, tx_idle, tx_top, and bias_start for the bias block alone, and the model's Icarus harness model_tb |
+| benches | ngspice decks: tx_power, tx_sparam, tx_idle, tx_top, and bias_start for the bias block alone, the model's Icarus harness model_tb, the logic bench logic_tb and the reset test reset_tb |
 | layout | Magic scripts of the pa_core and bias layouts and the script that draws their pictures |
 | measure | Measurement code that the benches call: compression, stability, stress, detector law |
 | tests | Tests of the measurement code, the sequencer's and the model's unit benches, and their inputs in tests/cases |

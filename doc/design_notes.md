@@ -81,3 +81,5 @@ Each note records a design failure met while building wold-tx, with its cause an
 **Trapezoidal ringing read as current.** With VDDA at 0 V the trapezoidal integrator rang by about 0.7 uA on the VDDA source, and the average of the absolute supply currents read 0.8 uA where the real current was 0.11 uA. tx_idle now integrates with gear at second order, as tx_power does.
 
 **Waveform files of half a gigabyte.** Saving every node of the power sweep wrote 558 MB a run. The bench now saves only the nodes that the figures read, listed from the netlists by the stress code.
+
+**Unknown results counted on known values.** Icarus 13 gives 1 for $isunknown of a concatenation even when every bit is known, so the first logic bench counted 224 unknown results in its short-STROBE case where the outputs were 0 and 1. The logic bench and the reset test now ask $isunknown of each signal alone.

@@ -13,13 +13,15 @@ module logic_tb #(
     parameter TABLE_FILE = "wold_tx_table.txt",
     // The test table, tests/cases/rapp_table.txt, gives 15.0 dB of gain and 9.40 dBm at
     // 1 dB compression. The tester accepts 8 dB of gain, the 10 dB limit less the
-    // detector's 2 dB, and 6 dBm at the function drive, 8 dBm less 2 dB.
-    // A gain 10 dB lower leaves 5.0 dB, 3 dB under what the tester accepts.
-    parameter real GAIN_SHORT_DB = -10.0,
-    // Compression 8 dB earlier puts OP1dB at 1.4 dBm, 4.6 dB under 6 dBm. The function
-    // drive then gives 3.4 dBm, 2.6 dB under its window, and the small drive 1.8 dBm,
-    // 5.8 dB inside its window.
-    parameter real COMPRESSION_SHORT_DB = 8.0
+    // detector's 2 dB, and 6 dBm at the function drive, 8 dBm less 2 dB. Each offset
+    // leaves more than 2 dB beyond that even on a part 1.5 dB better than the table, and
+    // the bench's margin checks fail when a new table leaves less.
+    // A gain 12 dB lower leaves 3.0 dB, 5 dB under what the tester accepts.
+    parameter real GAIN_SHORT_DB = -12.0,
+    // Compression 10 dB earlier puts OP1dB at -0.6 dBm. The function drive then gives
+    // 1.5 dBm, 4.5 dB under its window, and the small drive 0.7 dBm, 4.7 dB inside its
+    // window.
+    parameter real COMPRESSION_SHORT_DB = 10.0
 );
 
   // Clock and tester timing

@@ -144,10 +144,10 @@ benches/logic_tb.sv is a self-checking SystemVerilog bench of the production tes
 | Part | Model offset | Small-drive output (window -4 to 12 dBm) | Function-drive output (window from 6 dBm) | Expected result |
 |---|---|---|---|---|
 | good part | none | 2.96 dBm | 8.42 dBm | TEST_PASS after both strobes |
-| part short on gain | GAIN_OFFSET_DB -10, 5.0 dB of gain | -7.04 dBm | -1.58 dBm | TEST_FAIL after the small-drive strobe |
-| part short on compression | COMPRESSION_OFFSET_DB 8, OP1dB 1.4 dBm | 1.77 dBm | 3.41 dBm | TEST_FAIL after the function-drive strobe |
+| part short on gain | GAIN_OFFSET_DB -12, 3.0 dB of gain | -9.04 dBm | -3.58 dBm | TEST_FAIL after the small-drive strobe |
+| part short on compression | COMPRESSION_OFFSET_DB 10, OP1dB -0.6 dBm | 0.67 dBm | 1.47 dBm | TEST_FAIL after the function-drive strobe |
 
-The offsets come from the test table's 15.0 dB of gain and 9.40 dBm of OP1dB. They put each faulty part more than 2 dB beyond what the tester accepts, which is 8 dB of gain and 6 dBm at the function drive, each the limit less the detector's 2 dB. If you change the table, check that the offsets still do so.
+The offsets come from the test table's 15.0 dB of gain and 9.40 dBm of OP1dB. They put each faulty part more than 2 dB beyond what the tester accepts, which is 8 dB of gain and 6 dBm at the function drive, each the limit less the detector's 2 dB, and they still do so on a table 1.5 dB better. The bench checks that margin on the gain and the function-drive output, so a table that needs new offsets fails the bench.
 
 The tester follows section Test mode. It runs CLK at 32 MHz with a period of 31.25 ns, resets with PD high, raises TEST_EN and waits 40 periods. It then reads REP through ATEST with TSEL = 1 after the mux gap, and sets each window from REP and the detector law, written out in the bench. It strobes at -12 dBm of available drive with the window -4 to 12 dBm of output, and at -6 dBm with the window from 6 dBm up to the 0.95 V pin limit. STROBE is high and low for 3 periods each, and the results are read 5 periods after the rising edge.
 
@@ -155,7 +155,7 @@ The tester follows section Test mode. It runs CLK at 32 MHz with a period of 31.
 |---|---|---|
 | start | 6 | Results clear after reset, and no RF output or ATEST with PD high |
 | good part | 7 | Settled REP, windows within 0.2 to 0.95 V, TEST_PASS after each strobe |
-| part short on gain | 5 | Gain under 6 dB, TEST_FAIL after the small-drive strobe and after every later strobe |
+| part short on gain | 5 | Gain more than 2 dB under 8 dB, TEST_FAIL after the small-drive strobe and after every later strobe |
 | part short on compression | 5 | TEST_PASS after the small-drive strobe, TEST_FAIL after the function-drive strobe, and still after a later small-drive strobe inside its window |
 | strobes during the settle count | 18 | Five strobes during the count are ignored, and the first strobe after it is taken |
 | TEST_EN falling mid-sequence | 21 | The RF output stops at once with PD high, every result clears, ATEST opens, and PD alone then turns the stage on and off |

@@ -18,7 +18,7 @@ LAYOUTS := $(DRAWN:%=$(BUILD)/gds/%.gds)
 PICTURES := $(DRAWN:%=doc/%_layout.png)
 CONFIGS := signoff/wold_tx.toml $(DRAWN:%=signoff/%.toml)
 
-.PHONY: all netlists layout extraction picture rtl unit signoff test main clean venv crossings model-run
+.PHONY: all netlists layout extraction picture rtl unit signoff test main clean venv crossings model-run two-tone
 
 all: venv netlists layout extraction rtl $(BUILD)/stress_nodes.spice $(BUILD)/tx_top_windows.spice
 
@@ -129,6 +129,11 @@ main: all
 # Run every block's bench at the crossing corners, outside CI
 crossings: all
 	python3 -m measure.crossings --config crossings/wold_tx_crossings.toml --record crossings/record.md
+
+# Run two tones on the transistors at tt against the model, outside CI
+# The run writes two_tone/record.md whether it passes or fails.
+two-tone: all
+	signoff sim two_tone/wold_tx_two_tone.toml two_tone --corner tt --samples 0
 
 clean:
 	rm -rf $(BUILD)

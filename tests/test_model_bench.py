@@ -1,0 +1,141 @@
+"""Tests of the model bench's table and body tie."""
+
+import pathlib
+
+import numpy as np
+import pytest
+
+from measure import model_bench
+
+CASES = pathlib.Path(__file__).resolve().parent / "cases"
+FREQUENCY = 2.44e9
+
+
+def known_sweep():
+    """Return available dBm, gain and phase of each step of the known sweep."""
+    rows = np.loadtxt(CASES / "known_sweep.txt", comments="#")
+    return rows[:, 0], rows[:, 1], rows[:, 2]
+
+
+def waveforms(available_dbm, gain_db, phase_deg, cycles=20, points_per_cycle=200):
+    """Return time, EMF and output of a stepped drive with the given gain and phase a step."""
+    step = cycles / FREQUENCY
+    count = len(available_dbm)
+    time = np.linspace(0.0, count * step + 2 / FREQUENCY, count * cycles * points_per_cycle + 1)
+    index = np.minimum((time // step).astype(int), count - 1)
+    emf_peak = np.sqrt(8 * 50 * 1e-3 * 10 ** (available_dbm / 10))
+    output_peak = emf_peak / 2 * 10 ** (gain_db / 20)
+    angle = 2 * np.pi * FREQUENCY * time
+    emf = emf_peak[index] * np.sin(angle)
+    output = output_peak[index] * np.sin(angle + np.radians(phase_deg[index]))
+    return time, emf, output, step, count
+
+
+def tabulate(tmp_path, available_dbm, gain_db, phase_deg):
+    time, emf, output, step, count = waveforms(available_dbm, gain_db, phase_deg)
+    sources, outputs = model_bench.step_phasors(time, emf, output, FREQUENCY, 0.0, step, count)
+    incident, output_peak, phase = model_bench.table_rows(sources, outputs)
+    path = tmp_path / "sweep.table"
+    model_bench.write_table(path, incident, output_peak, phase, ["corner tt", "variant pa_core"])
+    return path
+
+
+def test_table_from_known_sweep(tmp_path):
+    available_dbm, gain_db, phase_deg = known_sweep()
+    path = tabulate(tmp_path, available_dbm, gain_db, phase_deg)
+    lines = path.read_text().splitlines()
+    assert lines[0] == "# corner tt"
+    assert lines[2].split() == ["#", "input_peak_v", "output_peak_v", "phase_deg"]
+    rows = np.loadtxt(path, comments="#")
+    assert rows.shape == (len(available_dbm), 3)
+
+    # Check the incident wave against the available power
+    incident = np.sqrt(2 * 50 * 1e-3 * 10 ** (available_dbm / 10))
+    assert rows[:, 0] == pytest.approx(incident, rel=1e-3)
+    assert rows[0, 0] == pytest.approx(0.01585, rel=1e-3)
+
+    # Check the gain and the phase, unwrapped past 180 degrees
+    assert 20 * np.log10(rows[:, 1] / rows[:, 0]) == pytest.approx(gain_db, abs=0.01)
+    assert rows[:, 2] == pytest.approx([170, 172, 175, 178, 182, 186, 190], abs=0.05)
+
+
+def test_lagging_phase_keeps_its_sign(tmp_path):
+    available_dbm, gain_db, _ = known_sweep()
+    phase_deg = -np.linspace(10, 40, len(available_dbm))
+    rows = np.loadtxt(tabulate(tmp_path, available_dbm, gain_db, phase_deg), comments="#")
+    assert rows[:, 2] == pytest.approx(phase_deg, abs=0.05)
+
+
+def soft_limiter(available_dbm, gain_db=15.0, limit_dbm=10.0):
+    linear = available_dbm + gain_db
+    return linear - 10 * np.log10(1 + 10 ** ((linear - limit_dbm) / 10))
+
+
+def test_compression_from_the_table_steps():
+    available_dbm = np.arange(-26.0, 1.0)
+    output_dbm = soft_limiter(available_dbm)
+    time, emf, output, step, count = waveforms(available_dbm, output_dbm - available_dbm, np.zeros(available_dbm.size))
+    sources, outputs = model_bench.step_phasors(time, emf, output, FREQUENCY, 0.0, step, count)
+    gain, point, _ = model_bench.compression_figures(sources, outputs)
+
+    # Find the 1 dB point against the four lowest steps on a fine grid
+    reference = np.mean(output_dbm[:4] - available_dbm[:4])
+    fine = np.linspace(-26.0, 0.0, 260001)
+    drop = reference - (soft_limiter(fine) - fine)
+    expected = soft_limiter(fine)[np.argmax(drop >= 1.0)]
+    assert gain == pytest.approx(reference, abs=0.01)
+    assert point == pytest.approx(expected, abs=0.05)
+    assert point == pytest.approx(3.13, abs=0.25)
+
+
+def test_falling_drive_fails():
+    sources = np.array([0.2, 0.1, 0.3])
+    with pytest.raises(model_bench.BenchError, match="rise"):
+        model_bench.table_rows(sources, sources * 5)
+
+
+def test_missing_output_fails():
+    sources = np.array([0.1, 0.2, 0.3])
+    with pytest.raises(model_bench.BenchError):
+        model_bench.table_rows(sources, np.array([0.5, 0.0, 1.5]))
+    with pytest.raises(model_bench.BenchError):
+        model_bench.table_rows(sources, np.array([0.5, 1.0]))
+
+
+def test_hold_known_answer():
+    time = np.linspace(0, 40e-9, 401)
+    signal = np.full(time.size, 2.0)
+    signal[200] = 2.04
+    assert model_bench.hold(time, signal, 0, 40e-9) == pytest.approx(0.02, rel=0.01)
+    rising = 2.0 * (1 - np.exp(-time / 20e-9)) + 1.0
+    assert model_bench.hold(time, rising, 0, 40e-9) > 0.2
+
+
+def test_body_tie_lands_inside_pa_core():
+    text = model_bench.tie_body((CASES / "body_tie_core.spice").read_text())
+    lines = text.splitlines()
+    tie = [line for line in lines if line.startswith("v_body_tie")]
+    assert tie == ["v_body_tie body x 0"]
+
+    # Check that the tie sits inside pa_core and the rest is unchanged
+    start = lines.index(".subckt pa_core IN OUT VG1 VG2 VDD_PA VSS VSS_PA")
+    end = lines.index(".ends pa_core")
+    assert start < lines.index(tie[0]) < end
+    kept = [line for line in lines if not line.startswith(("v_body_tie", "* The twin's body tie", "* so M2's"))]
+    assert kept == (CASES / "body_tie_core.spice").read_text().splitlines()
+
+
+def test_body_tie_fails_without_its_nodes():
+    with pytest.raises(model_bench.BenchError, match="no node body"):
+        model_bench.tie_body((CASES / "body_tie_renamed.spice").read_text())
+
+
+def test_body_tie_fails_without_the_resistor():
+    with pytest.raises(model_bench.BenchError, match="R_SB"):
+        model_bench.tie_body((CASES / "body_tie_no_resistor.spice").read_text())
+
+
+def test_body_tie_fails_without_pa_core():
+    text = (CASES / "body_tie_core.spice").read_text().replace("pa_core", "pa_stage")
+    with pytest.raises(model_bench.BenchError, match="no subcircuit"):
+        model_bench.tie_body(text)

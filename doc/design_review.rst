@@ -69,7 +69,7 @@ Review of the plan
      - The body-tied comparison mixed levels of extraction, so the IMD3 difference held extraction effects as well as the technique.
      - low
      - The twin is made by shorting M2's body to its source in the very netlist that the model bench simulates.
-     - ``imd3_vs_bodytied`` row of the model bench. It waits.
+     - ``imd3_vs_bodytied`` (stretch) row of the model bench, which ties the body with a zero-volt source across R_SB in the extracted netlist of each run and checks that the twin's body no longer moves.
    * - 12
      - The quiescent budget said 30 mW where its parts add to 32 mW at 12 mA.
      - low

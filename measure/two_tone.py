@@ -4,6 +4,7 @@ import datetime
 import os
 import pathlib
 import sys
+import time as clock
 
 import numpy as np
 
@@ -19,7 +20,7 @@ LOAD_OHMS = 50.0
 # both third-order products. 200 ns before it lets the bias follow the envelope.
 SETTLE = 200e-9
 WINDOW = 500e-9
-LEVEL_TOLERANCE_DB = 0.2
+LEVEL_TOLERANCE_DB = 0.05
 RUNS = 2
 
 RECORD = "two_tone/record.md"
@@ -92,14 +93,15 @@ def two_tone_run(folder, root, header, netlist, emf_peak, name):
     """Run one two-tone deck and return worst IMD3, tone power and both sides."""
     stop = model_bench.QUIET + SETTLE + WINDOW
     path = model_bench.write_deck(folder, root, header, netlist, name, "two-tone run", drive(emf_peak), stop)
+    began = clock.monotonic()
     vectors = model_bench.simulate(folder, path, name, stop)
-    time = np.real(raw.vector(vectors, "time"))
+    seconds = clock.monotonic() - began
     start = model_bench.QUIET + SETTLE
-    found = amplitudes(time, np.real(raw.vector(vectors, "rfout")), start, WINDOW, tones())
+    found = amplitudes(np.real(raw.vector(vectors, "time")), np.real(raw.vector(vectors, "rfout")), start, WINDOW, tones())
     worst, power, lower, upper = imd3(found)
     print(f"{name}: EMF {emf_peak:.4f} V a tone, output {power:.3f} dBm a tone, "
           f"IMD3 {lower:.2f} dBc below and {upper:.2f} dBc above", flush=True)
-    return worst, power, lower, upper
+    return worst, power, lower, upper, seconds
 
 
 def measure(folder, root, header, netlist, corner, lines):
@@ -118,9 +120,9 @@ def measure(folder, root, header, netlist, corner, lines):
     target = np.sqrt(2 * LOAD_OHMS * 1e-3 * 10 ** (TONE_DBM / 10))
     emf_peak = 2 * incident_for_output(sweep["table"], target)
     for run in range(1, RUNS + 1):
-        worst, power, lower, upper = two_tone_run(folder, root, header, netlist, emf_peak, f"two_tone_{run}")
+        worst, power, lower, upper, seconds = two_tone_run(folder, root, header, netlist, emf_peak, f"two_tone_{run}")
         lines.append(f"| Two tones, run {run}, transistors | {power:.2f} dBm a tone from {emf_peak:.4f} V of EMF a tone, "
-                     f"IMD3 {lower:.2f} dBc below, {upper:.2f} dBc above |")
+                     f"IMD3 {lower:.2f} dBc below, {upper:.2f} dBc above, {seconds:.0f} s |")
         if abs(power - TONE_DBM) <= LEVEL_TOLERANCE_DB:
             break
         emf_peak *= 10 ** ((TONE_DBM - power) / 20)
@@ -143,6 +145,7 @@ def main():
         " The transistor figures come from the whole transmitter with the extracted pa_core and bias"
         " and the schematics of the other blocks. The model figures come from the real-number model on the"
         " table of the same run's single-tone sweep.",
+        "",
         f"The tones are at {low / 1e9:.3f} and {high / 1e9:.3f} GHz, and the products at {product_low / 1e9:.3f}"
         f" and {product_high / 1e9:.3f} GHz. Each is read by a DFT over {WINDOW * 1e9:.0f} ns, which holds whole"
         f" periods of all four, after {SETTLE * 1e9:.0f} ns of drive. IMD3 is the worse product against the tone beside it.",
@@ -156,8 +159,8 @@ def main():
                                            corner, lines)
         lines += [
             "",
-            f"IMD3 on the transistors is {worst:.2f} dBc at {power:.2f} dBm a tone, and the model gives {model_imd3:.2f} dBc,"
-            f" {model_imd3 - worst:+.2f} dB from the transistors.",
+            f"IMD3 on the transistors is {worst:.2f} dBc at {power:.2f} dBm a tone. The model gives {model_imd3:.2f} dBc"
+            f" at 0 dBm a tone, {abs(model_imd3 - worst):.2f} dB {'above' if model_imd3 > worst else 'below'} the transistors.",
         ]
         print(f"transistor_imd3_dbc = {worst:.4f}")
         print(f"tone_dbm = {power:.4f}")

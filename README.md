@@ -48,7 +48,7 @@ Keep VSS and VSS_PA on separate bond wires and join them only on the board. If t
 
 ## Results
 
-The figures below come from the run `make signoff` (`signoff run signoff/wold_tx.toml`) of commit 93eb735, whose circuits this revision keeps unchanged. pa_core and bias ran as their extracted layouts, with Magic's wiring capacitance and no wire resistance. The detector, comparators, test mux and the sequencer's gates ran as schematics, since they are not drawn yet, and for that reason signoff's own table calls every row met on the schematic. The rows ran at the five corners (tt, ss_hot, ss_cold, ff_cold, ff_hot) through the package above, and the mismatch rows ran 8 samples at tt. The worst corner is named. No figure comes from the model yet, and the rows that need it stand in signoff/pending.
+The figures below come from the run `make signoff` (`signoff run signoff/wold_tx.toml`) of commit 93eb735, whose circuits this revision keeps unchanged. pa_core and bias ran as their extracted layouts, with Magic's wiring capacitance and no wire resistance. The detector, comparators, test mux and the sequencer's gates ran as schematics, since they are not drawn yet, and for that reason signoff's own table calls every row met on the schematic. The rows ran at the five corners (tt, ss_hot, ss_cold, ff_cold, ff_hot) through the package above, and the mismatch rows ran 8 samples at tt. The worst corner is named. The two model rows come instead from the model bench's own runs at tt and ss_hot, which the section Model bench describes.
 
 | Row | Limit | Worst figure | Where | Source |
 |---|---|---|---|---|
@@ -68,7 +68,8 @@ The figures below come from the run `make signoff` (`signoff run signoff/wold_tx
 | Detector error, 8 mismatch samples | at most 2 dB | 0.17 dB | tt, sample 3 | schematic detector, extracted core |
 | Output at -6 dBm drive, whole circuit (tx_top) | at least 4 dBm | 7.96 dBm | ss_hot | extracted pa_core and bias |
 | Self-test latches pass with drive, fail without (tx_top) | 1 | 1 | tt | extracted pa_core and bias |
-| IMD3, model, and agreement with the transistors | -30 dBc, 0.5 dB | not built | | model |
+| IMD3, model (model bench, tt and ss_hot only) | at most -30 dBc | -38.15 dBc | ss_hot | model on tables of extracted pa_core and bias |
+| OP1dB of the model against the transistors (model bench, tt and ss_hot only) | at most 0.5 dB | 0.012 dB | tt | model, extracted pa_core and bias |
 | Logic bench, reset test, flow slack and routing | 0 failures, 0 ns | not built | | |
 
 The same run signed off signoff/pa_core.toml and signoff/bias.toml with SIGNOFF PASS, and the whole-transmitter configuration ended SIGNOFF OPEN with the model, logic and flow rows open in signoff/pending. OP1dB at ss_hot is 8.69 dBm, 0.69 dB above its limit, and the design aimed at 9 dBm. The stress rows have the least margin, both at M1's drain at ff_cold, where V_X is highest. The match_out loss that tx_power prints is 0.87 dB at tt against a 0.6 dB budget, because the drain capacitance is 0.44 pF rather than the 0.25 pF that the budget assumed.
@@ -134,6 +135,50 @@ python3 -m measure.model_run TABLE
 ```
 
 It compiles benches/model_tb.sv in Icarus, lowers PD and shows that the output is off until the settle time and holds after it. It then steps a single tone across the table in 0.05 dB steps and finds the 1 dB point with the same code as tx_power. For IMD3 it drives two tones 1 MHz either side of the carrier, adjusts the drive until each tone leaves at 0 dBm within 0.01 dB, and takes the worse third-order product from a DFT of 256 samples over one 1 us period. It exits non-zero when the harness does not compile, the table is bad, the gain never falls 1 dB within the table or the tones cannot be reached. The run `make model-run` of this revision, which reads the Rapp-law test table tests/cases/rapp_table.txt, printed 15.000 dB of gain, 9.403 dBm at 1 dB compression and -35.15 dBc of IMD3 in 0.1 s. These figures come from the model on a test table, not from the design.
+
+## Model bench
+
+The model bench draws the model's tables from the transistors at each corner and holds the model to them. It is the command bench `model` of signoff/wold_tx.toml, measure/model_bench.py. It simulates the whole transmitter as tx_power does, with the extracted pa_core and bias, the other blocks as schematics, the package, both matches and a 50 ohm source and load. PD is low from time zero, so ngspice starts from the operating point. The bench fails unless VG2 and the VDD_PA current hold within 1 % over the 40 ns before the drive. The drive then steps a 2.44 GHz tone from -26 to 0 dBm available in 1 dB steps of 20 RF cycles, with a time step of at most 1/40 of the RF period, and each step is read over its last 10 cycles. The bench writes the table pa_core.table into the run folder, in the model's format, and finds the transistors' OP1dB with measure.compression, as tx_power does.
+
+The bench repeats the sweep for the body-tied twin, at the same level of extraction. The twin is a copy of the run's netlist, cells_bodytied.spice, in which a zero-volt source inside pa_core joins body, M2's isolated p-well, to x, its source, across R_SB. The bench stops when pa_core, either node, R_SB between them or M2 on them is missing. After the runs it checks that the twin's body stays on its source while pa_core's body swings. It then runs the model on both tables with measure.model_run and prints these figures:
+
+| Figure | Meaning | Row |
+|---|---|---|
+| imd3_dbc | IMD3 of the model on pa_core's table, two tones 2 MHz apart at 0 dBm each | imd3 |
+| op1db_error_db | Model OP1dB less the transistors' OP1dB, as a magnitude | model_agreement |
+| imd3_advantage_db | The twin's IMD3 less pa_core's, positive when R_SB helps | imd3_vs_bodytied (stretch) |
+| transistor_gain_db, transistor_op1db_dbm | Small-signal gain and OP1dB of the transistors | |
+| model_gain_db, model_op1db_dbm | The same figures of the model on pa_core's table | |
+| bodytied_gain_db, bodytied_op1db_dbm, bodytied_imd3_dbc | The twin's transistor gain and OP1dB, and its model IMD3 | |
+| vg2_hold_pct, stage_hold_pct | Largest departure of VG2 and the VDD_PA current from their means over the quiet stretch | |
+
+The bench exits non-zero when ngspice fails, the bias moves before the drive, the gain never falls 1 dB, the body tie does not land or the model gives no figure. Run it at one corner with `signoff sim signoff/wold_tx.toml model --corner tt --samples 0`.
+
+The figures below come from those runs at tt and at ss_hot on commit fd19896, whose circuits and bench this revision keeps. The transistor figures come from the extracted pa_core and bias, and the IMD3 and model figures from the model on the tables of the same run. ss_cold, ff_cold and ff_hot were not run for this revision.
+
+| Figure | Limit | tt | ss_hot |
+|---|---|---|---|
+| IMD3, model (imd3) | at most -30 dBc | -41.62 dBc | -38.15 dBc |
+| OP1dB error, model against transistors (model_agreement) | at most 0.5 dB | 0.012 dB | 0.001 dB |
+| IMD3 advantage over the twin (imd3_vs_bodytied, stretch) | at least 3 dB | 1.20 dB | 1.04 dB |
+| Transistor gain and OP1dB | | 16.46 dB, 10.10 dBm | 14.79 dB, 8.69 dBm |
+| Model gain and OP1dB | | 16.47 dB, 10.11 dBm | 14.79 dB, 8.68 dBm |
+| Twin gain and OP1dB, transistors | | 16.99 dB, 9.99 dBm | 15.24 dB, 8.45 dBm |
+| Twin IMD3, model | | -40.42 dBc | -37.11 dBc |
+| VG2 and VDD_PA current over the quiet stretch | within 1 % | 1.965 V and 18.35 mA, both within 0.0001 % | 1.865 V and 17.68 mA, both within 0.0001 % |
+| Time of each sweep on one thread | | 121 s and 123 s | 111 s and 107 s |
+
+The stretch row misses at both corners. At 6 dBm of output, the peak of two tones at 0 dBm each, pa_core's gain has fallen 0.24 dB and its phase has moved -0.92 degrees at tt, against 0.25 dB and -1.31 degrees for the twin. R_SB improves AM-PM at that level and leaves AM-AM nearly as it is, and the model gives 1.2 dB less IMD3 for it.
+
+The table of the tt run is kept as tests/cases/pa_core_tt_table.txt for the logic bench. The planted fault output_coil_decimal, in tests/faults, gives the output coil 38.7 nH in place of 3.87 nH. A copy of the project with the patch applied ran the model bench at tt only, and missed imd3 with -20.22 dBc, because the transistors' OP1dB fell to 0.64 dBm.
+
+Run two tones on the transistors at tt against the model, outside CI, and write the result into two_tone/record.md, failures too:
+
+```
+make two-tone
+```
+
+The command runs the single-tone sweep of pa_core at tt, runs the model on its table, and sets the EMF of each tone from the table for 0 dBm of output. The tones sit at 2.440 and 2.442 GHz, so that a 500 ns DFT window after 200 ns of drive holds whole periods of both tones and both third-order products. A second run corrects the drive when the first misses 0 dBm by more than 0.05 dB. In the record of commit 3dea6d2 the transistors gave -41.45 dBc at -0.01 dBm a tone after two runs, and the model gave -41.62 dBc, 0.17 dB below them. The whole target took 11 minutes on one thread.
 
 ## Running it
 
@@ -205,8 +250,9 @@ VG2 settles 33 to 45 ns later on the extracted layout, and the whole delay is in
 | rtl | The test sequencer in SystemVerilog, its co-simulation wrapper and the real-number model |
 | benches | ngspice decks: tx_power, tx_sparam, tx_idle, tx_top, and bias_start for the bias block alone, and the model's Icarus harness model_tb |
 | layout | Magic scripts of the pa_core and bias layouts and the script that draws their pictures |
-| measure | Measurement code that the benches call: compression, stability, stress, detector law |
+| measure | Measurement code that the benches call: compression, stability, stress, detector law, the model bench and the two-tone run |
 | tests | Tests of the measurement code, the sequencer's and the model's unit benches, and their inputs in tests/cases |
 | signoff | The sign-off configurations (wold_tx for the whole transmitter, pa_core and bias for the drawn blocks), the locked limits and the pending list |
 | crossings | The crossing configuration and its committed record |
+| two_tone | The two-tone configuration and its committed record |
 | doc | Design review table, design notes, the pa_core layout guide and the layout pictures |

@@ -48,7 +48,7 @@ Keep VSS and VSS_PA on separate bond wires and join them only on the board. If t
 
 ## Results
 
-The figures below come from the run `make signoff` (`signoff run signoff/wold_tx.toml`) of commit 93eb735, whose circuits this revision keeps unchanged. pa_core and bias ran as their extracted layouts, with Magic's wiring capacitance and no wire resistance. The detector, comparators, test mux and the sequencer's gates ran as schematics, since they are not drawn yet, and for that reason signoff's own table calls every row met on the schematic. The rows ran at the five corners (tt, ss_hot, ss_cold, ff_cold, ff_hot) through the package above, and the mismatch rows ran 8 samples at tt. The worst corner is named. The two model rows come instead from the model bench's own runs at tt and ss_hot, which the section Model bench describes.
+The figures below come from the run `make signoff` (`signoff run signoff/wold_tx.toml`) of commit 93eb735, whose circuits this revision keeps unchanged. pa_core and bias ran as their extracted layouts, with Magic's wiring capacitance and no wire resistance. The detector, comparators, test mux and the sequencer's gates ran as schematics, since they are not drawn yet, and for that reason signoff's own table calls every row met on the schematic. The rows ran at the five corners (tt, ss_hot, ss_cold, ff_cold, ff_hot) through the package above, and the mismatch rows ran 8 samples at tt. The worst corner is named. The model rows come instead from the model bench's own runs at the five corners, which the section Model bench describes.
 
 | Row | Limit | Worst figure | Where | Source |
 |---|---|---|---|---|
@@ -68,8 +68,9 @@ The figures below come from the run `make signoff` (`signoff run signoff/wold_tx
 | Detector error, 8 mismatch samples | at most 2 dB | 0.17 dB | tt, sample 3 | schematic detector, extracted core |
 | Output at -6 dBm drive, whole circuit (tx_top) | at least 4 dBm | 7.96 dBm | ss_hot | extracted pa_core and bias |
 | Self-test latches pass with drive, fail without (tx_top) | 1 | 1 | tt | extracted pa_core and bias |
-| IMD3, model (model bench, tt and ss_hot only) | at most -30 dBc | -38.15 dBc | ss_hot | model on tables of extracted pa_core and bias |
-| OP1dB of the model against the transistors (model bench, tt and ss_hot only) | at most 0.5 dB | 0.012 dB | tt | model, extracted pa_core and bias |
+| IMD3, model (model bench) | at most -30 dBc | -38.15 dBc | ss_hot | model on tables of extracted pa_core and bias |
+| OP1dB of the model against the transistors (model bench) | at most 0.5 dB | 0.012 dB | tt | model, extracted pa_core and bias |
+| IMD3 advantage over the body-tied twin (model bench, stretch) | at least 3 dB | 0.62 dB, missed | ss_cold | model on tables of extracted pa_core and bias |
 | Logic bench, reset test, flow slack and routing | 0 failures, 0 ns | not built | | |
 
 The same run signed off signoff/pa_core.toml and signoff/bias.toml with SIGNOFF PASS, and the whole-transmitter configuration ended SIGNOFF OPEN with the model, logic and flow rows open in signoff/pending. OP1dB at ss_hot is 8.69 dBm, 0.69 dB above its limit, and the design aimed at 9 dBm. The stress rows have the least margin, both at M1's drain at ff_cold, where V_X is highest. The match_out loss that tx_power prints is 0.87 dB at tt against a 0.6 dB budget, because the drain capacitance is 0.44 pF rather than the 0.25 pF that the budget assumed.
@@ -154,21 +155,23 @@ The bench repeats the sweep for the body-tied twin, at the same level of extract
 
 The bench exits non-zero when ngspice fails, the bias moves before the drive, the gain never falls 1 dB, the body tie does not land or the model gives no figure. Run it at one corner with `signoff sim signoff/wold_tx.toml model --corner tt --samples 0`.
 
-The figures below come from those runs at tt and at ss_hot on commit fd19896, whose circuits and bench this revision keeps. The transistor figures come from the extracted pa_core and bias, and the IMD3 and model figures from the model on the tables of the same run. ss_cold, ff_cold and ff_hot were not run for this revision.
+The figures below come from those runs. tt and ss_hot ran one at a time on commit fd19896, and ss_cold, ff_cold and ff_hot ran as one `signoff sim` with `-j 2` on commit 8f49c53, whose bench is the same. The transistor figures come from the extracted pa_core and bias, and the IMD3 and model figures from the model on the tables of the same run.
 
-| Figure | Limit | tt | ss_hot |
-|---|---|---|---|
-| IMD3, model (imd3) | at most -30 dBc | -41.62 dBc | -38.15 dBc |
-| OP1dB error, model against transistors (model_agreement) | at most 0.5 dB | 0.012 dB | 0.001 dB |
-| IMD3 advantage over the twin (imd3_vs_bodytied, stretch) | at least 3 dB | 1.20 dB | 1.04 dB |
-| Transistor gain and OP1dB | | 16.46 dB, 10.10 dBm | 14.79 dB, 8.69 dBm |
-| Model gain and OP1dB | | 16.47 dB, 10.11 dBm | 14.79 dB, 8.68 dBm |
-| Twin gain and OP1dB, transistors | | 16.99 dB, 9.99 dBm | 15.24 dB, 8.45 dBm |
-| Twin IMD3, model | | -40.42 dBc | -37.11 dBc |
-| VG2 and VDD_PA current over the quiet stretch | within 1 % | 1.965 V and 18.35 mA, both within 0.0001 % | 1.865 V and 17.68 mA, both within 0.0001 % |
-| Time of each sweep on one thread | | 121 s and 123 s | 111 s and 107 s |
+| Figure | Limit | tt | ss_hot | ss_cold | ff_cold | ff_hot |
+|---|---|---|---|---|---|---|
+| IMD3, model (imd3) | at most -30 dBc | -41.62 dBc | -38.15 dBc | -40.59 dBc | -43.14 dBc | -40.19 dBc |
+| OP1dB error, model against transistors (model_agreement) | at most 0.5 dB | 0.012 dB | 0.001 dB | 0.011 dB | 0.003 dB | 0.011 dB |
+| IMD3 advantage over the twin (imd3_vs_bodytied, stretch) | at least 3 dB | 1.20 dB | 1.04 dB | 0.62 dB | 0.88 dB | 1.40 dB |
+| Transistor gain | | 16.46 dB | 14.79 dB | 16.46 dB | 17.60 dB | 16.49 dB |
+| Transistor OP1dB | | 10.10 dBm | 8.69 dBm | 9.70 dBm | 10.64 dBm | 9.79 dBm |
+| Model OP1dB | | 10.11 dBm | 8.68 dBm | 9.71 dBm | 10.64 dBm | 9.80 dBm |
+| Twin OP1dB, transistors | | 9.99 dBm | 8.45 dBm | 9.64 dBm | 10.54 dBm | 9.57 dBm |
+| Twin IMD3, model | | -40.42 dBc | -37.11 dBc | -39.96 dBc | -42.26 dBc | -38.80 dBc |
+| Time of the two sweeps | | 121 s, 123 s | 111 s, 107 s | 160 s, 141 s | 155 s, 167 s | 143 s, 155 s |
 
-The stretch row misses at both corners. At 6 dBm of output, the peak of two tones at 0 dBm each, pa_core's gain has fallen 0.24 dB and its phase has moved -0.92 degrees at tt, against 0.25 dB and -1.31 degrees for the twin. R_SB improves AM-PM at that level and leaves AM-AM nearly as it is, and the model gives 1.2 dB less IMD3 for it.
+VG2 and the VDD_PA current held within 0.0001 % over the quiet stretch at every corner, and every sweep ran 5.1 to 6.6 dB of drive past its compression point. The sweeps at the last three corners ran two at a time, which accounts for their longer times.
+
+The stretch row misses at every corner. At 6 dBm of output, the peak of two tones at 0 dBm each, pa_core's gain has fallen 0.24 dB and its phase has moved -0.92 degrees at tt, against 0.25 dB and -1.31 degrees for the twin. R_SB improves AM-PM at that level and leaves AM-AM nearly as it is, and the model gives 1.2 dB less IMD3 for it.
 
 The table of the tt run is kept as tests/cases/pa_core_tt_table.txt for the logic bench. The planted fault output_coil_decimal, in tests/faults, gives the output coil 38.7 nH in place of 3.87 nH. A copy of the project with the patch applied ran the model bench at tt only, and missed imd3 with -20.22 dBc, because the transistors' OP1dB fell to 0.64 dBm.
 

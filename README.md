@@ -173,7 +173,7 @@ VG2 and the VDD_PA current held within 0.0001 % over the quiet stretch at every 
 
 The stretch row misses at every corner. At 6 dBm of output, the peak of two tones at 0 dBm each, pa_core's gain has fallen 0.24 dB and its phase has moved -0.92 degrees at tt, against 0.25 dB and -1.31 degrees for the twin. R_SB improves AM-PM at that level and leaves AM-AM nearly as it is, and the model gives 1.2 dB less IMD3 for it.
 
-The table of the tt run is kept as tests/cases/pa_core_tt_table.txt for the logic bench. The planted fault output_coil_decimal, in tests/faults, gives the output coil 38.7 nH in place of 3.87 nH. A copy of the project with the patch applied ran the model bench at tt only, and missed imd3 with -20.22 dBc, because the transistors' OP1dB fell to 0.64 dBm.
+The table of the tt run is kept as tests/cases/pa_core_tt_table.txt for the logic bench. The planted fault output_coil_decimal, in tests/faults, gives the output coil 38.7 nH in place of 3.87 nH. A copy of the project with the patch applied ran the model bench at tt, ss_hot and ff_cold, and missed imd3 with -20.22, -18.48 and -20.06 dBc, because the transistors' OP1dB fell to 0.64, 1.19 and -0.54 dBm. It was not run at ss_cold and ff_hot.
 
 Run two tones on the transistors at tt against the model, outside CI, and write the result into two_tone/record.md, failures too:
 

@@ -18,7 +18,7 @@ LAYOUTS := $(DRAWN:%=$(BUILD)/gds/%.gds)
 PICTURES := $(DRAWN:%=doc/%_layout.png)
 CONFIGS := signoff/wold_tx.toml $(DRAWN:%=signoff/%.toml)
 
-.PHONY: all netlists layout extraction picture rtl unit signoff test main clean venv crossings plots model-run lowered-supply logic
+.PHONY: all netlists layout extraction picture rtl unit signoff test main clean venv crossings plots model-run lowered-supply logic two-tone
 
 all: venv netlists layout extraction rtl $(BUILD)/stress_nodes.spice $(BUILD)/tx_top_windows.spice
 
@@ -120,7 +120,7 @@ model-run: venv
 	python3 -m measure.model_run $(MODEL_TABLE)
 
 # Run the logic bench and the reset test around the model
-LOGIC_TABLE ?= tests/cases/rapp_table.txt
+LOGIC_TABLE ?= tests/cases/pa_core_tt_table.txt
 
 logic:
 	python3 -m measure.logic_bench $(LOGIC_TABLE) --work $(BUILD)/logic
@@ -161,6 +161,11 @@ crossings: all
 # Record what the self-test catches as the supply falls, outside CI
 lowered-supply: all
 	python3 -m measure.lowered_supply --out $(BUILD)/lowered_supply --record crossings/lowered_supply.md
+
+# Run two tones on the transistors at tt against the model, outside CI
+# The run writes two_tone/record.md whether it passes or fails.
+two-tone: all
+	signoff sim two_tone/wold_tx_two_tone.toml two_tone --corner tt --samples 0
 
 clean:
 	rm -rf $(BUILD)

@@ -48,7 +48,7 @@ Keep VSS and VSS_PA on separate bond wires and join them only on the board. If t
 
 ## Results
 
-The figures below come from the run `make signoff` (`signoff run signoff/wold_tx.toml`) of commit 93eb735, whose circuits this revision keeps unchanged. pa_core and bias ran as their extracted layouts, with Magic's wiring capacitance and no wire resistance. The detector, comparators, test mux and the sequencer's gates ran as schematics, since they are not drawn yet, and for that reason signoff's own table calls every row met on the schematic. The rows ran at the five corners (tt, ss_hot, ss_cold, ff_cold, ff_hot) through the package above, and the mismatch rows ran 8 samples at tt. The worst corner is named. No figure comes from the model yet, and the rows that need it stand in signoff/pending. The two logic rows come from the run `signoff sim signoff/wold_tx.toml logic --corner tt --samples 0` of this revision, which section Logic bench describes.
+The figures below come from the run `make signoff` (`signoff run signoff/wold_tx.toml`) of commit 93eb735, whose circuits this revision keeps unchanged. pa_core and bias ran as their extracted layouts, with Magic's wiring capacitance and no wire resistance. The detector, comparators, test mux and the sequencer's gates ran as schematics, since they are not drawn yet, and for that reason signoff's own table calls every row met on the schematic. The rows ran at the five corners (tt, ss_hot, ss_cold, ff_cold, ff_hot) through the package above, and the mismatch rows ran 8 samples at tt. The worst corner is named. The model rows come instead from the model bench's own runs at the five corners, which the section Model bench describes.
 
 | Row | Limit | Worst figure | Where | Source |
 |---|---|---|---|---|
@@ -68,7 +68,9 @@ The figures below come from the run `make signoff` (`signoff run signoff/wold_tx
 | Detector error, 8 mismatch samples | at most 2 dB | 0.17 dB | tt, sample 3 | schematic detector, extracted core |
 | Output at -6 dBm drive, whole circuit (tx_top) | at least 4 dBm | 7.96 dBm | ss_hot | extracted pa_core and bias |
 | Self-test latches pass with drive, fail without (tx_top) | 1 | 1 | tt | extracted pa_core and bias |
-| IMD3, model, and agreement with the transistors | -30 dBc, 0.5 dB | not built | | model |
+| IMD3, model (model bench) | at most -30 dBc | -38.15 dBc | ss_hot | model on tables of extracted pa_core and bias |
+| OP1dB of the model against the transistors (model bench) | at most 0.5 dB | 0.012 dB | tt | model, extracted pa_core and bias |
+| IMD3 advantage over the body-tied twin (model bench, stretch) | at least 3 dB | 0.62 dB, missed | ss_cold | model on tables of extracted pa_core and bias |
 | Failed checks of the logic bench (logic) | 0 | 0 of 170 checks | no corners | model on the Rapp test table, sequencer RTL |
 | Outputs unknown after reset (logic) | 0 | 0 | no corners | model with the sequencer's RTL and its Yosys gate netlist |
 
@@ -176,6 +178,52 @@ make logic
 
 It runs `python3 -m measure.logic_bench TABLE --work build/logic`, which compiles and runs both benches and prints `failures = N` and `unknown_outputs = N`, the second summed over the RTL and the gate netlist. It exits non-zero and prints no figure when a bench does not compile, does not reach its last line, or prints a line that cannot be read. signoff runs it once as the command bench logic, which has no corners. The run `signoff sim signoff/wold_tx.toml logic --corner tt --samples 0` of this revision gave 0 failures of 170 checks and 0 unknown outputs on both the RTL and the gate netlist, in under 2 s. These figures come from the model on the Rapp-law test table, tests/cases/rapp_table.txt, until the transistors' table at tt is committed. The planted fault tests/faults/sequencer_fail_not_sticky.patch makes TEST_FAIL follow the last strobe only, and the same bench then counts 1 failure.
 
+## Model bench
+
+The model bench draws the model's tables from the transistors at each corner and holds the model to them. It is the command bench `model` of signoff/wold_tx.toml, measure/model_bench.py. It simulates the whole transmitter as tx_power does, with the extracted pa_core and bias, the other blocks as schematics, the package, both matches and a 50 ohm source and load. PD is low from time zero, so ngspice starts from the operating point. The bench fails unless VG2 and the VDD_PA current hold within 1 % over the 40 ns before the drive. The drive then steps a 2.44 GHz tone from -26 to 0 dBm available in 1 dB steps of 20 RF cycles, with a time step of at most 1/40 of the RF period, and each step is read over its last 10 cycles. The bench writes the table pa_core.table into the run folder, in the model's format, and finds the transistors' OP1dB with measure.compression, as tx_power does.
+
+The bench repeats the sweep for the body-tied twin, at the same level of extraction. The twin is a copy of the run's netlist, cells_bodytied.spice, in which a zero-volt source inside pa_core joins body, M2's isolated p-well, to x, its source, across R_SB. The bench stops when pa_core, either node, R_SB between them or M2 on them is missing. After the runs it checks that the twin's body stays on its source while pa_core's body swings. It then runs the model on both tables with measure.model_run and prints these figures:
+
+| Figure | Meaning | Row |
+|---|---|---|
+| imd3_dbc | IMD3 of the model on pa_core's table, two tones 2 MHz apart at 0 dBm each | imd3 |
+| op1db_error_db | Model OP1dB less the transistors' OP1dB, as a magnitude | model_agreement |
+| imd3_advantage_db | The twin's IMD3 less pa_core's, positive when R_SB helps | imd3_vs_bodytied (stretch) |
+| transistor_gain_db, transistor_op1db_dbm | Small-signal gain and OP1dB of the transistors | |
+| model_gain_db, model_op1db_dbm | The same figures of the model on pa_core's table | |
+| bodytied_gain_db, bodytied_op1db_dbm, bodytied_imd3_dbc | The twin's transistor gain and OP1dB, and its model IMD3 | |
+| vg2_hold_pct, stage_hold_pct | Largest departure of VG2 and the VDD_PA current from their means over the quiet stretch | |
+
+The bench exits non-zero when ngspice fails, the bias moves before the drive, the gain never falls 1 dB, the body tie does not land or the model gives no figure. Run it at one corner with `signoff sim signoff/wold_tx.toml model --corner tt --samples 0`.
+
+The figures below come from those runs. tt and ss_hot ran one at a time on commit fd19896, and ss_cold, ff_cold and ff_hot ran as one `signoff sim` with `-j 2` on commit 8f49c53, whose bench is the same. The transistor figures come from the extracted pa_core and bias, and the IMD3 and model figures from the model on the tables of the same run.
+
+| Figure | Limit | tt | ss_hot | ss_cold | ff_cold | ff_hot |
+|---|---|---|---|---|---|---|
+| IMD3, model (imd3) | at most -30 dBc | -41.62 dBc | -38.15 dBc | -40.59 dBc | -43.14 dBc | -40.19 dBc |
+| OP1dB error, model against transistors (model_agreement) | at most 0.5 dB | 0.012 dB | 0.001 dB | 0.011 dB | 0.003 dB | 0.011 dB |
+| IMD3 advantage over the twin (imd3_vs_bodytied, stretch) | at least 3 dB | 1.20 dB | 1.04 dB | 0.62 dB | 0.88 dB | 1.40 dB |
+| Transistor gain | | 16.46 dB | 14.79 dB | 16.46 dB | 17.60 dB | 16.49 dB |
+| Transistor OP1dB | | 10.10 dBm | 8.69 dBm | 9.70 dBm | 10.64 dBm | 9.79 dBm |
+| Model OP1dB | | 10.11 dBm | 8.68 dBm | 9.71 dBm | 10.64 dBm | 9.80 dBm |
+| Twin OP1dB, transistors | | 9.99 dBm | 8.45 dBm | 9.64 dBm | 10.54 dBm | 9.57 dBm |
+| Twin IMD3, model | | -40.42 dBc | -37.11 dBc | -39.96 dBc | -42.26 dBc | -38.80 dBc |
+| Time of the two sweeps | | 121 s, 123 s | 111 s, 107 s | 160 s, 141 s | 155 s, 167 s | 143 s, 155 s |
+
+VG2 and the VDD_PA current held within 0.0001 % over the quiet stretch at every corner, and every sweep ran 5.1 to 6.6 dB of drive past its compression point. The sweeps at the last three corners ran two at a time, which accounts for their longer times.
+
+The stretch row misses at every corner. At 6 dBm of output, the peak of two tones at 0 dBm each, pa_core's gain has fallen 0.24 dB and its phase has moved -0.92 degrees at tt, against 0.25 dB and -1.31 degrees for the twin. R_SB improves AM-PM at that level and leaves AM-AM nearly as it is, and the model gives 1.2 dB less IMD3 for it.
+
+The table of the tt run is kept as tests/cases/pa_core_tt_table.txt for the logic bench. The planted fault output_coil_decimal, in tests/faults, gives the output coil 38.7 nH in place of 3.87 nH. A copy of the project with the patch applied ran the model bench at tt, ss_hot and ff_cold, and missed imd3 with -20.22, -18.48 and -20.06 dBc, because the transistors' OP1dB fell to 0.64, 1.19 and -0.54 dBm. It was not run at ss_cold and ff_hot.
+
+Run two tones on the transistors at tt against the model, outside CI, and write the result into two_tone/record.md, failures too:
+
+```
+make two-tone
+```
+
+The command runs the single-tone sweep of pa_core at tt, runs the model on its table, and sets the EMF of each tone from the table for 0 dBm of output. The tones sit at 2.440 and 2.442 GHz, so that a 500 ns DFT window after 200 ns of drive holds whole periods of both tones and both third-order products. A second run corrects the drive when the first misses 0 dBm by more than 0.05 dB. In the record of commit 3dea6d2 the transistors gave -41.45 dBc at -0.01 dBm a tone after two runs, and the model gave -41.62 dBc, 0.17 dB below them. The whole target took 11 minutes on one thread.
+
 ## Running it
 
 You need the machine's tools: ngspice 45, xschem, Magic, Icarus Verilog, Verilator for lint, the SKY130 kit under PDK_ROOT, OpenROAD-flow-scripts under FLOW_HOME with OpenROAD, Yosys and KLayout, Python 3 with NumPy and pytest, and `signoff`, the sign-off command installed on this machine. The project uses `signoff` as its sign-off tool and writes no check of its own for what it judges. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list in signoff/pending.
@@ -279,8 +327,9 @@ make doc/test_sequencer_layout.png
 | flow | The sequencer's design folder for OpenROAD-flow-scripts |
 | benches | ngspice decks: tx_power, tx_sparam, tx_idle, tx_top, and bias_start for the bias block alone, the model's Icarus harness model_tb, the logic bench logic_tb and the reset test reset_tb |
 | layout | Magic scripts of the pa_core and bias layouts and the script that draws their pictures |
-| measure | Measurement code that the benches call: compression, stability, stress, detector law, the model's runner and the flow script |
+| measure | Measurement code that the benches call: compression, stability, stress, detector law, the model's runner, the model bench, the two-tone run, the logic bench runner and the flow script |
 | tests | Tests of the measurement code, the flow script's report reading, the sequencer's and the model's unit benches, and their written inputs in tests/cases |
 | signoff | The sign-off configurations (wold_tx for the whole transmitter, pa_core and bias for the drawn blocks), the locked limits and the pending list |
 | crossings | The crossing configuration and its committed record |
+| two_tone | The two-tone configuration and its committed record |
 | doc | Design review table, design notes, the pa_core layout guide and the layout pictures |

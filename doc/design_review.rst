@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reading it against the specification and the locked limits, working concrete cases through it by hand. These tables keep each failing case that held, its severity, the fix that the design carries, and the test or run that covers it. A run that is listed as waiting does not exist yet, and signoff/pending names it.
+The plan was reviewed before any design work by reading it against the specification and the locked limits, working concrete cases through it by hand. These tables keep each failing case that held, its severity, the fix that the design carries, and the test or run that covers it.
 
 Review of the plan
 ------------------
@@ -54,7 +54,7 @@ Review of the plan
      - One drive and one wide window let a part 2 dB short on OP1dB latch TEST_PASS.
      - medium
      - TEST_FAIL is sticky over the strobes of one TEST_EN, and the tester strobes at a small drive and near compression, each with its own window. The test's resolution is the detector's error.
-     - ``self_test`` row of tx_top, which strobes at two drives and once without drive. The run with VDD_PA lowered waits.
+     - ``self_test`` row of tx_top, which strobes at two drives and once without drive. ``make lowered-supply`` records tx_power and tx_top at tt with VDD_PA and VDDA lowered to 2.2, 2.0, 1.9 and 1.8 V in crossings/lowered_supply.md. The test passes the part at 1.9 V, whose OP1dB is 4.4 dBm, and fails it at 1.8 V (2.1 dBm), so its resolution on OP1dB is about 4 dB rather than the detector's 2 dB. The datasheet says so.
    * - 9
      - The BIAS_ON level shifter kept its state when VDDD dropped, so the PA kept drawing about 10 mA in sleep.
      - medium
@@ -104,12 +104,12 @@ A second reading of the plan worked the tester's sequences and mode changes thro
      - Gain, compression and PAE bind on extracted transistors, but a configuration of kind models signs them off on the schematic, where the inter-cascode capacitance of the layout is missing.
      - medium
      - pa_core and bias get a configuration of kind analog with DRC and LVS, and tx_power runs on their extracted netlists once they are drawn.
-     - Layout of pa_core and bias. It waits.
+     - signoff/pa_core.toml and signoff/bias.toml (DRC, LVS and a bench on the extracted block), and every transistor bench of signoff/wold_tx.toml runs the extracted pa_core and bias.
    * - T4
      - TEST_DONE stays high from the first strobe, so a tester that waits for it after the second strobe reads TEST_PASS before the second sample has been taken.
      - medium
      - STROBE must stay high and low for at least three CLK periods, and the result is valid five CLK periods after each rising STROBE edge. The tester waits that time, not for TEST_DONE.
-     - tx_top reads the results after the valid time of each strobe. The check in the logic bench waits with the model.
+     - tx_top reads the results after the valid time of each strobe, and so does benches/logic_tb.sv, the ``logic_bench`` row.
 
 Review of the first landing
 ---------------------------

@@ -11,15 +11,15 @@
 
 module logic_tb #(
     parameter TABLE_FILE = "wold_tx_table.txt",
-    // The test table, tests/cases/rapp_table.txt, gives 15.0 dB of gain and 9.40 dBm at
-    // 1 dB compression. The tester accepts 8 dB of gain, the 10 dB limit less the
-    // detector's 2 dB, and 6 dBm at the function drive, 8 dBm less 2 dB. Each offset
-    // leaves more than 2 dB beyond that even on a part 1.5 dB better than the table, and
-    // the bench's margin checks fail when a new table leaves less.
-    // A gain 12 dB lower leaves 3.0 dB, 5 dB under what the tester accepts.
+    // The transistors' table at tt, tests/cases/pa_core_tt_table.txt, gives 16.46 dB of
+    // gain and 10.10 dBm at 1 dB compression. The tester accepts 8 dB of gain, the 10 dB
+    // limit less the detector's 2 dB, and 6 dBm at the function drive, 8 dBm less 2 dB.
+    // Each offset leaves more than 2 dB beyond that, and the bench's margin checks fail
+    // when a new table leaves less.
+    // A gain 12 dB lower leaves 4.5 dB, 3.5 dB under what the tester accepts.
     parameter real GAIN_SHORT_DB = -12.0,
-    // Compression 10 dB earlier puts OP1dB at -0.6 dBm. The function drive then gives
-    // 1.5 dBm, 4.5 dB under its window, and the small drive 0.7 dBm, 4.7 dB inside its
+    // Compression 10 dB earlier puts OP1dB at 0.1 dBm. The function drive then gives
+    // 2.4 dBm, 3.6 dB under its window, and the small drive 1.9 dBm, 5.9 dB inside its
     // window.
     parameter real COMPRESSION_SHORT_DB = 10.0
 );

@@ -24,6 +24,18 @@ def figure(rows=1, columns=1, height=SIZE[1]):
     return plt.subplots(rows, columns, figsize=(SIZE[0], height), dpi=100, squeeze=False)
 
 
+def finish(fig, axes, names, xlabel, title, path):
+    """Label every axis, title the figure and save it."""
+    for axis, name in zip(axes, names):
+        axis.set_xlabel(xlabel)
+        axis.set_ylabel(name)
+        axis.grid(True, alpha=0.3)
+    fig.suptitle(title, fontsize=9)
+    fig.tight_layout()
+    fig.savefig(path)
+    plt.close(fig)
+
+
 def power_curves(run, out, label):
     """Plot output power, gain and PAE against drive at every corner."""
     fig, axes = figure(1, 3, 3.0)
@@ -39,45 +51,33 @@ def power_curves(run, out, label):
         axes[0][1].plot(drive, output - drive, label=corner)
         axes[0][2].plot(drive, efficiency, label=corner)
         print(f"plots: tx_power at {corner}, {len(drive)} steps", flush=True)
-    for axis, name in zip(axes[0], ("Output (dBm)", "Gain (dB)", "PAE (%)")):
-        axis.set_xlabel("Available drive (dBm)")
-        axis.set_ylabel(name)
-        axis.grid(True, alpha=0.3)
     axes[0][0].legend(fontsize=7)
-    fig.suptitle(f"Stepped-drive sweep at 2.44 GHz, {label}", fontsize=9)
-    fig.tight_layout()
-    fig.savefig(out / "power_sweep.png")
-    plt.close(fig)
+    finish(fig, axes[0], ("Output (dBm)", "Gain (dB)", "PAE (%)"), "Available drive (dBm)",
+           f"Stepped-drive sweep at 2.44 GHz, {label}", out / "power_sweep.png")
 
 
 def am_pm(run, out, label):
     """Plot the model bench's AM-AM and AM-PM tables at every corner."""
     fig, axes = figure(1, 2)
     found = 0
-    for corner in CORNERS:
-        for table in sorted((run / "model" / corner).glob("*table*.txt")):
+    colours = plt.rcParams["axes.prop_cycle"].by_key()["color"]
+    for colour, corner in zip(colours, CORNERS):
+        for table in sorted((run / "model" / corner).glob("*.table")):
             data = np.loadtxt(table, comments="#")
             drive = 10 * np.log10(data[:, 0] ** 2 / 100 / 1e-3)
             output = 10 * np.log10(data[:, 1] ** 2 / 100 / 1e-3)
             phase = data[:, 2] - data[0, 2]
             name = f"{corner} {table.stem}"
             style = "--" if "bodytied" in table.stem else "-"
-            axes[0][0].plot(drive, output - drive, style, label=name)
-            axes[0][1].plot(drive, phase, style, label=name)
+            axes[0][0].plot(drive, output - drive, style, color=colour, label=name)
+            axes[0][1].plot(drive, phase, style, color=colour, label=name)
             found += 1
     if not found:
         raise FileNotFoundError(f"no model table under {run / 'model'}")
     print(f"plots: {found} model tables", flush=True)
-    axes[0][0].set_ylabel("Gain (dB)")
-    axes[0][1].set_ylabel("Phase from small signal (deg)")
-    for axis in axes[0]:
-        axis.set_xlabel("Available drive (dBm)")
-        axis.grid(True, alpha=0.3)
     axes[0][1].legend(fontsize=5)
-    fig.suptitle(f"AM-AM and AM-PM tables of the model bench, {label}", fontsize=9)
-    fig.tight_layout()
-    fig.savefig(out / "am_pm.png")
-    plt.close(fig)
+    finish(fig, axes[0], ("Gain (dB)", "Phase from small signal (deg)"), "Available drive (dBm)",
+           f"AM-AM and AM-PM tables, {label}", out / "am_pm.png")
 
 
 def s_parameters(run, out, label):
@@ -91,17 +91,11 @@ def s_parameters(run, out, label):
         axes[0][1].plot(frequency, 20 * np.log10(np.abs(s21)), label=corner)
         axes[0][2].plot(frequency, stability.rollett_k(s11, s12, s21, s22), label=corner)
         print(f"plots: S-parameters at {corner}", flush=True)
-    for axis, name in zip(axes[0], ("S11 (dB)", "S21 (dB)", "Rollett K")):
-        axis.set_xlabel("Frequency (GHz)")
-        axis.set_ylabel(name)
-        axis.grid(True, alpha=0.3)
     axes[0][2].set_ylim(0, 10)
     axes[0][2].axhline(1.0, color="k", linewidth=0.8)
     axes[0][0].legend(fontsize=7)
-    fig.suptitle(f"S-parameters through the package, {label}", fontsize=9)
-    fig.tight_layout()
-    fig.savefig(out / "s_parameters.png")
-    plt.close(fig)
+    finish(fig, axes[0], ("S11 (dB)", "S21 (dB)", "Rollett K"), "Frequency (GHz)",
+           f"S-parameters through the package, {label}", out / "s_parameters.png")
 
 
 def detector(run, out, label):
@@ -116,18 +110,11 @@ def detector(run, out, label):
         axes[0][0].plot(steps[:, 0], steps[:, 1], label=corner)
         axes[0][1].plot(steps[inside, 0], steps[inside, 2] - steps[inside, 0], label=corner)
         print(f"plots: detector at {corner}, {len(steps)} steps", flush=True)
-    axes[0][0].set_ylabel("DET - REP at ATEST (mV)")
-    axes[0][1].set_ylabel("Reading less true output (dB)")
     axes[0][1].axhline(2.0, color="k", linewidth=0.8)
     axes[0][1].axhline(-2.0, color="k", linewidth=0.8)
-    for axis in axes[0]:
-        axis.set_xlabel("True output (dBm)")
-        axis.grid(True, alpha=0.3)
     axes[0][0].legend(fontsize=7)
-    fig.suptitle(f"Detector law and error after the 27 C trim, {label}", fontsize=9)
-    fig.tight_layout()
-    fig.savefig(out / "detector.png")
-    plt.close(fig)
+    finish(fig, axes[0], ("DET - REP at ATEST (mV)", "Reading less true output (dB)"), "True output (dBm)",
+           f"Detector law and error after the 27 C trim, {label}", out / "detector.png")
 
 
 def main():

@@ -48,33 +48,37 @@ Keep VSS and VSS_PA on separate bond wires and join them only on the board. If t
 
 ## Results
 
-The figures below come from the run `make signoff` (`signoff run signoff/wold_tx.toml`) of commit 93eb735, whose circuits this revision keeps unchanged. pa_core and bias ran as their extracted layouts, with Magic's wiring capacitance and no wire resistance. The detector, comparators, test mux and the sequencer's gates ran as schematics, since they are not drawn yet, and for that reason signoff's own table calls every row met on the schematic. The rows ran at the five corners (tt, ss_hot, ss_cold, ff_cold, ff_hot) through the package above, and the mismatch rows ran 8 samples at tt. The worst corner is named. The model rows come instead from the model bench's own runs at the five corners, which the section Model bench describes.
+The figures below come from the run `make signoff` of revision b72bf81, which runs `signoff run` whole on signoff/wold_tx.toml, signoff/pa_core.toml and signoff/bias.toml. All three ended SIGNOFF PASS. pa_core and bias ran as their extracted layouts, with Magic's wiring capacitance and no wire resistance. The detector, comparators, test mux and the sequencer's gates ran as schematics, since they are not drawn, and for that reason signoff's own table calls every transistor row met on the schematic. The rows ran at the five corners (tt, ss_hot, ss_cold, ff_cold, ff_hot) through the package above, and the mismatch rows ran 8 fixed-seed samples at tt. The model rows come from the model on the tables that the model bench took from the extracted transistors in the same run. The worst corner is named. doc/datasheet.md gives the typical figures and the curves.
 
 | Row | Limit | Worst figure | Where | Source |
 |---|---|---|---|---|
 | Small-signal gain (tx_power) | at least 10 dB | 14.79 dB | ss_hot | extracted pa_core and bias |
 | Output 1 dB compression (tx_power) | at least 8 dBm | 8.69 dBm | ss_hot | extracted pa_core and bias |
 | Output 1 dB compression, 8 mismatch samples | at least 8 dBm | 10.13 dBm | tt, sample 8 | extracted pa_core and bias |
-| PAE at OP1dB (tx_power) | at least 15 % | 20.65 % | tt | extracted pa_core and bias |
-| Voltage stress ratio up to compression (tx_power) | at most 1 | 0.925, M1 drain to source | ff_cold | extracted pa_core and bias |
+| PAE at OP1dB (tx_power) | at least 15 % at tt | 20.65 % | tt | extracted pa_core and bias |
+| Voltage stress ratio up to compression (tx_power) | at most 1 | 0.828, M1 drain to source | ff_hot | extracted pa_core and bias |
 | Rollett K, 0.1 to 10 GHz, worst of four supply cases (tx_sparam) | at least 1 | 1.25 | ss_cold | extracted pa_core and bias |
 | Largest delta, 0.1 to 10 GHz (tx_sparam) | at most 1 | 0.933 | ss_hot | extracted pa_core and bias |
 | S11, 2.40 to 2.48 GHz (stretch) | at most -10 dB | -13.1 dB | ff_cold | extracted pa_core and bias |
-| Quiescent power (tx_idle) | at most 55 mW | 46.7 mW | tt | extracted pa_core and bias |
+| Quiescent power (tx_idle) | at most 55 mW at tt | 46.7 mW | tt | extracted pa_core and bias |
 | Power-down current, VDDA off included (tx_idle) | at most 1 uA | 0.445 uA | ss_hot | extracted pa_core and bias |
 | Bias settled from the enable edge (bias_settle, tx_idle) | at most 0.5 us | 0.383 us | ss_hot | extracted pa_core and bias |
+| Voltage stress ratio from each enable edge (startup_stress, tx_idle) | at most 1 | 0.925, M1 drain to source | ff_cold | extracted pa_core and bias |
 | Voltage stress ratio in power-down (powerdown_stress, tx_idle) | at most 1 | 0.919, M1 drain to source | ff_cold | extracted pa_core and bias |
 | Detector error, 0 to 8 dBm (detector) | at most 2 dB | 0.57 dB | ff_cold | schematic detector, extracted core |
 | Detector error, 8 mismatch samples | at most 2 dB | 0.17 dB | tt, sample 3 | schematic detector, extracted core |
 | Output at -6 dBm drive, whole circuit (tx_top) | at least 4 dBm | 7.96 dBm | ss_hot | extracted pa_core and bias |
-| Self-test latches pass with drive, fail without (tx_top) | 1 | 1 | tt | extracted pa_core and bias |
-| IMD3, model (model bench) | at most -30 dBc | -38.15 dBc | ss_hot | model on tables of extracted pa_core and bias |
+| Self-test latches pass with drive, fail without (tx_top) | 1 | 1 | every corner | extracted pa_core and bias |
+| IMD3 at 0 dBm a tone (model bench) | at most -30 dBc | -38.15 dBc | ss_hot | model on tables of extracted pa_core and bias |
 | OP1dB of the model against the transistors (model bench) | at most 0.5 dB | 0.012 dB | tt | model, extracted pa_core and bias |
 | IMD3 advantage over the body-tied twin (model bench, stretch) | at least 3 dB | 0.62 dB, missed | ss_cold | model on tables of extracted pa_core and bias |
-| Failed checks of the logic bench (logic) | 0 | 0 of 170 checks | no corners | model on the Rapp test table, sequencer RTL |
+| Failed checks of the logic bench (logic) | 0 | 0 of 170 checks | no corners | model on the tt table, sequencer RTL |
 | Outputs unknown after reset (logic) | 0 | 0 | no corners | model with the sequencer's RTL and its Yosys gate netlist |
+| Setup slack, slow and fast corners, 5 % derate (flow) | at least 0 ns | 21.55 ns | slow | routed sequencer |
+| Hold slack, slow and fast corners, 5 % derate (flow) | at least 0 ns | 0.210 ns | fast | routed sequencer |
+| Routing and DRC violations (flow) | 0 | 0 | | routed sequencer |
 
-The same run signed off signoff/pa_core.toml and signoff/bias.toml with SIGNOFF PASS, and the whole-transmitter configuration ended SIGNOFF OPEN with the model, logic and flow rows open in signoff/pending. The flow rows have since been run on their own, and their figures stand under Sequencer layout. OP1dB at ss_hot is 8.69 dBm, 0.69 dB above its limit, and the design aimed at 9 dBm. The stress rows have the least margin, both at M1's drain at ff_cold, where V_X is highest. The match_out loss that tx_power prints is 0.87 dB at tt against a 0.6 dB budget, because the drain capacitance is 0.44 pF rather than the 0.25 pF that the budget assumed.
+The three planted faults in signoff/wold_tx.toml were each caught by their row in the same run. OP1dB at ss_hot is 8.69 dBm, 0.69 dB above its limit, and the design aimed at 9 dBm. The stress rows have the least margin, at M1's drain at ff_cold from the enable edge and in power-down, where V_X is highest. The match_out loss that tx_power prints is 0.87 dB at tt against a 0.6 dB budget, because the drain capacitance is 0.44 pF rather than the 0.25 pF that the budget assumed. The stretch row on the body-tied twin is missed at every corner, and section Model bench says why.
 
 ## Test mode
 
@@ -87,7 +91,7 @@ The tester holds PD high and raises TEST_EN. The sequencer requests bias with TE
 | Results valid after a rising STROBE edge | 5 CLK periods (156 ns). Wait this long and do not wait for TEST_DONE, which stays high from the first strobe. |
 | Gap after a new TSEL | all mux gates open for 4 CLK periods, so that ATEST discharges before the next input |
 | VTH_HI, VTH_LO range | 0.2 to 0.95 V |
-| Test resolution | the detector's error, so a part within about 2 dB of the OP1dB limit cannot be told apart |
+| Test resolution | about 4 dB of OP1dB. With VDD_PA and VDDA lowered at tt, a part at 4.4 dBm passes and one at 2.1 dBm fails (crossings/lowered_supply.md, `make lowered-supply`). |
 
 | TSEL | ATEST reads |
 |---|---|
@@ -145,11 +149,11 @@ benches/logic_tb.sv is a self-checking SystemVerilog bench of the production tes
 
 | Part | Model offset | Small-drive output (window -4 to 12 dBm) | Function-drive output (window from 6 dBm) | Expected result |
 |---|---|---|---|---|
-| good part | none | 2.96 dBm | 8.42 dBm | TEST_PASS after both strobes |
-| part short on gain | GAIN_OFFSET_DB -12, 3.0 dB of gain | -9.04 dBm | -3.58 dBm | TEST_FAIL after the small-drive strobe |
-| part short on compression | COMPRESSION_OFFSET_DB 10, OP1dB -0.6 dBm | 0.67 dBm | 1.47 dBm | TEST_FAIL after the function-drive strobe |
+| good part | none | 4.31 dBm | 9.65 dBm | TEST_PASS after both strobes |
+| part short on gain | GAIN_OFFSET_DB -12, 4.5 dB of gain | -7.69 dBm | -2.35 dBm | TEST_FAIL after the small-drive strobe |
+| part short on compression | COMPRESSION_OFFSET_DB 10, OP1dB 0.1 dBm | 1.85 dBm | 2.39 dBm | TEST_FAIL after the function-drive strobe |
 
-The offsets come from the test table's 15.0 dB of gain and 9.40 dBm of OP1dB. They put each faulty part more than 2 dB beyond what the tester accepts, which is 8 dB of gain and 6 dBm at the function drive, each the limit less the detector's 2 dB, and they still do so on a table 1.5 dB better. The bench checks that margin on the gain and the function-drive output, so a table that needs new offsets fails the bench.
+The bench reads the model bench's table of the extracted transistors at tt, tests/cases/pa_core_tt_table.txt, with 16.46 dB of gain and 10.10 dBm of OP1dB. The offsets were chosen on the Rapp-law test table, 1.5 dB weaker than the transistors, and put each faulty part more than 2 dB beyond what the tester accepts, which is 8 dB of gain and 6 dBm at the function drive, each the limit less the detector's 2 dB. The bench checks that margin on the gain and the function-drive output, so a table that needs new offsets fails the bench.
 
 The tester follows section Test mode. It runs CLK at 32 MHz with a period of 31.25 ns, resets with PD high, raises TEST_EN and waits 40 periods. It then reads REP through ATEST with TSEL = 1 after the mux gap, and sets each window from REP and the detector law, written out in the bench. It strobes at -12 dBm of available drive with the window -4 to 12 dBm of output, and at -6 dBm with the window from 6 dBm up to the 0.95 V pin limit. STROBE is high and low for 3 periods each, and the results are read 5 periods after the rising edge.
 
@@ -176,7 +180,7 @@ Run both and print their counts:
 make logic
 ```
 
-It runs `python3 -m measure.logic_bench TABLE --work build/logic`, which compiles and runs both benches and prints `failures = N` and `unknown_outputs = N`, the second summed over the RTL and the gate netlist. It exits non-zero and prints no figure when a bench does not compile, does not reach its last line, or prints a line that cannot be read. signoff runs it once as the command bench logic, which has no corners. The run `signoff sim signoff/wold_tx.toml logic --corner tt --samples 0` of this revision gave 0 failures of 170 checks and 0 unknown outputs on both the RTL and the gate netlist, in under 2 s. These figures come from the model on the Rapp-law test table, tests/cases/rapp_table.txt, until the transistors' table at tt is committed. The planted fault tests/faults/sequencer_fail_not_sticky.patch makes TEST_FAIL follow the last strobe only, and the same bench then counts 1 failure.
+It runs `python3 -m measure.logic_bench TABLE --work build/logic`, which compiles and runs both benches and prints `failures = N` and `unknown_outputs = N`, the second summed over the RTL and the gate netlist. It exits non-zero and prints no figure when a bench does not compile, does not reach its last line, or prints a line that cannot be read. signoff runs it once as the command bench logic, which has no corners. The run `signoff sim signoff/wold_tx.toml logic --corner tt --samples 0` gave 0 failures of 170 checks and 0 unknown outputs on both the RTL and the gate netlist, in under 2 s. These figures come from the model on the transistors' table at tt, and the run `make signoff` of revision b72bf81 gave the same. The planted fault tests/faults/sequencer_fail_not_sticky.patch makes TEST_FAIL follow the last strobe only, and the same bench then counts 1 failure.
 
 ## Model bench
 
@@ -240,13 +244,21 @@ Run the tests, which build the netlists, the layouts and the sequencer, test the
 make test
 ```
 
+`make signoff` of revision b72bf81 took 51 minutes on eight cores, and CI, which calls `make test`, takes a few minutes more. That is longer than the 30 minutes that CI aims at. About 40 of those minutes are the transistor benches of signoff/wold_tx.toml, whose rows the specification binds at every corner and with 8 mismatch samples, so they stay in CI. The detector bench takes about 9 minutes a run at 13 runs, tx_top about 13 minutes at 5, tx_power about 3 minutes at 13, and the model bench about 4 minutes at 5, and the planted faults rerun their rows for another 12 minutes. The longer sweeps that no row needs run outside CI as make targets whose results are committed, failures too: `make crossings`, `make two-tone` and `make lowered-supply`.
+
+Draw the datasheet's curves from the folders of the last `make signoff` (this installs Matplotlib into the venv, which CI does not need):
+
+```
+make plots
+```
+
 Run each bench once at the crossings beyond the sign-off corners, outside CI, and write their figures and failures into crossings/record.md. It takes about 40 minutes on eight cores:
 
 ```
 make crossings
 ```
 
-Rerun one bench with `python3 -m measure.crossings --bench tx_idle`, which keeps the other benches' sections and the revision that ran them. In the record of this revision every bench gives its figures at the four crossings with the reference present, and every row's limit holds there. The worst are OP1dB at 8.51 dBm with slow transistors and low passives, the stress ratios at 0.92 with fast transistors and high passives, and VG2 settled at 0.38 us with VDDA above VDD_PA. With IREF open at ff_hot the bias stays off by design, so V_X sits at 0.255 V and the self-test fails. The posts of tx_power, tx_idle and the detector then stop, because there is no supply power for PAE, no settling to time and no detector output to trim against. The record keeps those failures as they were printed.
+Rerun one bench with `python3 -m measure.crossings --bench tx_idle`, which keeps the other benches' sections and the revision that ran them. In the committed record every bench gives its figures at the four crossings with the reference present, and every row's limit holds there. The worst are OP1dB at 8.51 dBm with slow transistors and low passives, the stress ratios at 0.92 with fast transistors and high passives, and VG2 settled at 0.38 us with VDDA above VDD_PA. With IREF open at ff_hot the bias stays off by design, so V_X sits at 0.255 V and the self-test fails. The posts of tx_power, tx_idle and the detector then stop, because there is no supply power for PAE, no settling to time and no detector output to trim against. The record keeps those failures as they were printed.
 
 ## Bias layout
 

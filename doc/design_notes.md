@@ -83,3 +83,5 @@ Each note records a design failure met while building wold-tx, with its cause an
 **Waveform files of half a gigabyte.** Saving every node of the power sweep wrote 558 MB a run. The bench now saves only the nodes that the figures read, listed from the netlists by the stress code.
 
 **Unknown results counted on known values.** Icarus 13 gives 1 for $isunknown of a concatenation even when every bit is known, so the first logic bench counted 224 unknown results in its short-STROBE case where the outputs were 0 and 1. The logic bench and the reset test now ask $isunknown of each signal alone.
+
+**Model bench stalled in one CI run.** In one CI run of commit c8793d9 the model bench at ss_hot reached its 15-minute limit, and the log of its transistor sweep ended after the initial transient solution. The same bench rerun in that clone finished its sweep in 94 s. Eighteen runs of the same sweep deck, six at a time, each took 88 to 101 s, and 1,800 short runs of the sequencer's co-simulation alone all finished. The cause is not found. The part of the run that is not sequential is the sequencer's d_cosim with Icarus, whose thread hands control back and forth with ngspice, so it is the first suspect. The design carries no fix, and a CI run that stalls this way fails and is not retried.

@@ -76,6 +76,28 @@ def project_text(root, name):
     return re.sub(r"\$ROOT\b|\$\{ROOT\}", str(root), text)
 
 
+def link_cosim(folder, text):
+    """Link each d_cosim file into the run folder and return the text that names the links.
+
+    ngspice lowercases sim_args, quotes and all, so a project under a path with capitals
+    would hand Icarus a file that does not exist. Icarus then ends at once, and the
+    co-simulation shim can stall for good instead of failing. Each file is linked under
+    a lowercase name beside the deck, as signoff does for plain decks.
+    """
+    def relink(match):
+        target = pathlib.Path(match.group(1))
+        if not target.is_file():
+            raise BenchError(f"the co-simulation file {target} does not exist, so the sequencer cannot run")
+        name = "cosim_" + re.sub(r"[^a-z0-9_.]", "_", target.name.lower())
+        link = pathlib.Path(folder) / name
+        if link.is_symlink() or link.exists():
+            link.unlink()
+        link.symlink_to(target.resolve())
+        return f'sim_args=["./{name}"]'
+
+    return re.sub(r'sim_args=\["([^"]+)"\]', relink, text)
+
+
 def stepped_drive():
     """Return the drive of the sweep, one power step each rf_step from rf_start."""
     count, step, start, stop = steps()
@@ -89,7 +111,7 @@ bemf emf 0 v = (time > rf_start) * (time < rf_stop)
 def write_deck(folder, root, header, netlist, name, title, drive, stop):
     """Write a deck of the whole transmitter with a drive from 50 ohm into the run folder."""
     step_max = 1 / (40 * FREQUENCY)
-    blocks = "\n".join(project_text(root, file) for file in PROJECT_FILES)
+    blocks = link_cosim(folder, "\n".join(project_text(root, file) for file in PROJECT_FILES))
     text = f"""wold-tx {title}
 .include {header}
 .include {netlist}
@@ -218,7 +240,8 @@ def simulate(folder, path, variant, stop):
         result = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
     text = log.read_text(errors="replace")
     trouble = [line for line in text.splitlines()
-               if re.search(r"^\s*(error|fatal)\b|timestep too small|aborted|singular matrix", line, re.IGNORECASE)]
+               if re.search(r"^\s*(error|fatal)\b|timestep too small|aborted|singular matrix|unable to open|mismatched xspice",
+                             line, re.IGNORECASE)]
     if result.returncode != 0 or trouble:
         reason = trouble[0].strip() if trouble else f"exit status {result.returncode}"
         raise BenchError(f"the {variant} run failed ({reason}), see {log}")

@@ -1,4 +1,4 @@
-"""Tests of the model bench's table and body tie."""
+"""Tests of the model bench's table, body tie and co-simulation links."""
 
 import pathlib
 
@@ -139,3 +139,33 @@ def test_body_tie_fails_without_pa_core():
     text = (CASES / "body_tie_core.spice").read_text().replace("pa_core", "pa_stage")
     with pytest.raises(model_bench.BenchError, match="no subcircuit"):
         model_bench.tie_body(text)
+
+
+def test_cosim_file_is_linked_under_a_lowercase_name(tmp_path):
+    source = tmp_path / "Project" / "build"
+    source.mkdir(parents=True)
+    (source / "Sequencer.vvp").write_text("#! vvp\n")
+    run = tmp_path / "run"
+    run.mkdir()
+    text = f'.model logic d_cosim simulation="ivlng" sim_args=["{source}/Sequencer.vvp"]'
+    linked = model_bench.link_cosim(run, text)
+    assert linked == '.model logic d_cosim simulation="ivlng" sim_args=["./cosim_sequencer.vvp"]'
+    assert (run / "cosim_sequencer.vvp").resolve() == (source / "Sequencer.vvp").resolve()
+
+
+def test_cosim_link_is_replaced_on_a_second_deck(tmp_path):
+    first = tmp_path / "first.vvp"
+    second = tmp_path / "second" / "first.vvp"
+    second.parent.mkdir()
+    first.write_text("one\n")
+    second.write_text("two\n")
+    run = tmp_path / "run"
+    run.mkdir()
+    model_bench.link_cosim(run, f'sim_args=["{first}"]')
+    model_bench.link_cosim(run, f'sim_args=["{second}"]')
+    assert (run / "cosim_first.vvp").read_text() == "two\n"
+
+
+def test_missing_cosim_file_fails(tmp_path):
+    with pytest.raises(model_bench.BenchError, match="does not exist"):
+        model_bench.link_cosim(tmp_path, f'sim_args=["{tmp_path}/absent.vvp"]')

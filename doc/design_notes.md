@@ -84,4 +84,4 @@ Each note records a design failure met while building wold-tx, with its cause an
 
 **Unknown results counted on known values.** Icarus 13 gives 1 for $isunknown of a concatenation even when every bit is known, so the first logic bench counted 224 unknown results in its short-STROBE case where the outputs were 0 and 1. The logic bench and the reset test now ask $isunknown of each signal alone.
 
-**Model bench stalled in one CI run.** In one CI run of commit c8793d9 the model bench at ss_hot reached its 15-minute limit, and the log of its transistor sweep ended after the initial transient solution. The same bench rerun in that clone finished its sweep in 94 s. Eighteen runs of the same sweep deck, six at a time, each took 88 to 101 s, and 1,800 short runs of the sequencer's co-simulation alone all finished. The cause is not found. The part of the run that is not sequential is the sequencer's d_cosim with Icarus, whose thread hands control back and forth with ngspice, so it is the first suspect. The design carries no fix, and a CI run that stalls this way fails and is not retried.
+**Sequencer file lost to lowercase.** In CI the model bench stalled at one corner until its 15-minute limit. ngspice lowercases every card, the quoted sim_args of d_cosim too, and the bench wrote the project's own path into them. The CI clones sat under paths with capitals, so Icarus found no file and ended at once. Its ngspice shim then passed control back and forth with nothing behind it, and at times both threads waited for good. The other runs finished without the sequencer, and in the work tree, whose path is all lowercase, nothing showed. The bench now links the file into its run folder under a lowercase name, as signoff does for plain decks, fails when the file is missing, and fails on Icarus's "Unable to open" and the shim's port-count warning.

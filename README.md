@@ -244,7 +244,7 @@ Run the tests, which build the netlists, the layouts and the sequencer, test the
 make test
 ```
 
-`make signoff` of revision b72bf81 took 51 minutes on eight cores, and CI, which calls `make test`, takes a few minutes more. That is longer than the 30 minutes that CI aims at. About 40 of those minutes are the transistor benches of signoff/wold_tx.toml, whose rows the specification binds at every corner and with 8 mismatch samples, so they stay in CI. The detector bench takes about 9 minutes a run at 13 runs, tx_top about 13 minutes at 5, tx_power about 3 minutes at 13, and the model bench about 4 minutes at 5, and the planted faults rerun their rows for another 12 minutes. The longer sweeps that no row needs run outside CI as make targets whose results are committed, failures too: `make crossings`, `make two-tone` and `make lowered-supply`.
+`make signoff` of revision b72bf81 took 51 minutes on eight cores, and CI of revision d403afe, which calls `make test`, took 50 minutes on a clean clone. That is longer than the 30 minutes that CI aims at. About 40 of those minutes are the transistor benches of signoff/wold_tx.toml, whose rows the specification binds at every corner and with 8 mismatch samples, so they stay in CI. The detector bench takes about 9 minutes a run at 13 runs, tx_top about 13 minutes at 5, tx_power about 3 minutes at 13, and the model bench about 4 minutes at 5, and the planted faults rerun their rows for another 12 minutes. The longer sweeps that no row needs run outside CI as make targets whose results are committed, failures too: `make crossings`, `make two-tone` and `make lowered-supply`.
 
 Draw the datasheet's curves from the folders of the last `make signoff` (this installs Matplotlib into the venv, which CI does not need):
 

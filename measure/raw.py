@@ -75,6 +75,14 @@ def read_raw(path):
             rows.append(row)
         values = np.array(rows, dtype=float).reshape(points, count, width)
 
+    # Reject a sample that is not a number
+    # A NaN slips through every max and min that a figure takes, so one bad point
+    # could hide the worst device or drop a whole case.
+    finite = np.isfinite(values).all(axis=2)
+    if not finite.all():
+        point, column = (int(i[0]) for i in np.nonzero(~finite))
+        raise RawError(f"{path}: {names[column]} is not finite at point {point} of {points}")
+
     if is_complex:
         table = values[:, :, 0] + 1j * values[:, :, 1]
     else:

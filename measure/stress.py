@@ -142,7 +142,10 @@ def _node(waveforms, node):
     key = node.lower()
     if key not in waveforms:
         raise NetlistError(f"no waveform for node {node}")
-    return np.asarray(waveforms[key], dtype=float)
+    values = np.asarray(waveforms[key], dtype=float)
+    if not np.all(np.isfinite(values)):
+        raise ValueError(f"the waveform of node {node} holds a value that is not finite")
+    return values
 
 
 def save_lines(texts, top, instance):

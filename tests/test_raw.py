@@ -65,3 +65,17 @@ def test_empty_file_fails(tmp_path):
     path.write_bytes(b"")
     with pytest.raises(raw.RawError):
         raw.read_raw(path)
+
+
+def test_not_a_number_fails(tmp_path):
+    path = tmp_path / "n.raw"
+    write_binary(path, ["time", "v(a)"], [[0.0, 1.0], [1e-9, float("nan")], [2e-9, 2.0]])
+    with pytest.raises(raw.RawError, match="not finite"):
+        raw.read_raw(path)
+
+
+def test_infinite_complex_value_fails(tmp_path):
+    path = tmp_path / "c.raw"
+    write_binary(path, ["frequency", "s_2_1"], [[1e9 + 0j, complex(0.5, float("inf"))]], flags="complex")
+    with pytest.raises(raw.RawError, match="s_2_1"):
+        raw.read_raw(path)

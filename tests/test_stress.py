@@ -85,3 +85,12 @@ def test_garbled_netlist_fails():
         stress.parse_subcircuits(".subckt a x y\nxm1 x y 0 0 sky130_fd_pr__nfet_01v8\n")
     with pytest.raises(stress.NetlistError):
         stress.flatten_devices(*stress.parse_subcircuits("x1 a b sky130_fd_pr__nfet_05v0_nvt\n"))
+
+
+def test_not_a_number_fails():
+    # One NaN on M1's drain would otherwise drop M1 from the worst and name M2
+    data = waveforms(0.9, 2.4)
+    data["x1.mid"] = data["x1.mid"].copy()
+    data["x1.mid"][40] = np.nan
+    with pytest.raises(ValueError):
+        stress.worst_stress(devices(), data)

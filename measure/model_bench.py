@@ -21,6 +21,17 @@ FIRST_DBM = -26
 LAST_DBM = 0
 CYCLES = 20
 
+# Check sweep against the model
+# A second run of pa_core that made no table, with longer steps, the flat steps
+# first and then finer steps around the table sweep's compression drive. The
+# jump from the flat steps and the slower climb through compression show any
+# memory that the table's steps could not hold.
+CHECK_CYCLES = 24
+CHECK_FLAT = [FIRST_DBM + k for k in range(4)]
+CHECK_COARSE = [-3.0, -2.5, -2.0, 2.0, 2.5]
+CHECK_FINE = [0.25 * k for k in range(-6, 7)]
+CHECK_GRID_DB = 0.25
+
 # Quiet stretch before the drive
 # The deck starts from the operating point, so the stretch only has to show that
 # the bias holds. 40 ns is about one time constant of VG2's bypass.
@@ -55,6 +66,7 @@ SAVED = [
 
 VARIANTS = {
     "pa_core": "pa_core as extracted, M2's body on R_SB",
+    "check": "pa_core as extracted, check sweep around compression",
     "bodytied": "pa_core as extracted, M2's body tied to its source across R_SB",
 }
 
@@ -68,6 +80,34 @@ def steps():
     count = LAST_DBM - FIRST_DBM + 1
     step = CYCLES / FREQUENCY
     return count, step, QUIET, QUIET + count * step
+
+
+def check_levels(compression_drive_dbm):
+    """Return the available power of each step of the check sweep, in rising order.
+
+    The steps around compression sit on a 0.25 dB grid centred on the table sweep's
+    compression drive, so that a corner's check sweep does not depend on the last
+    digits of that figure. Steps that would fall among the flat steps are dropped,
+    as for a part that compresses early.
+    """
+    centre = CHECK_GRID_DB * round(compression_drive_dbm / CHECK_GRID_DB)
+    around = sorted(centre + offset for offset in CHECK_COARSE + CHECK_FINE)
+    around = [level for level in around if level > CHECK_FLAT[-1]]
+    if len(around) < len(CHECK_FINE) // 2:
+        raise BenchError(f"compression at {compression_drive_dbm:.2f} dBm of drive leaves no room above the flat steps")
+    return [float(level) for level in CHECK_FLAT] + around
+
+
+def check_drive(levels):
+    """Return the drive of the check sweep, one level each step of CHECK_CYCLES from rf_start."""
+    step = CHECK_CYCLES / FREQUENCY
+    terms = []
+    for k, level in enumerate(levels):
+        amplitude = np.sqrt(8 * 50 * 1e-3 * 10 ** (level / 10))
+        begin, end = QUIET + k * step, QUIET + (k + 1) * step
+        terms.append(f"+ + {amplitude:.6e} * (time >= {begin:.9e}) * (time < {end:.9e})")
+    return "\n".join([f".param rf_frequency={FREQUENCY:g} rf_start={QUIET:.6e}",
+                      "bemf emf 0 v = sin(2 * pi * rf_frequency * (time - rf_start)) * (0"] + terms + ["+ )"])
 
 
 def project_text(root, name):
@@ -260,6 +300,14 @@ def sweep(folder, root, header, netlist, variant):
     return simulate(folder, path, variant, stop)
 
 
+def check_sweep(folder, root, header, netlist, levels):
+    """Write and run the check sweep of pa_core and return its waveforms."""
+    stop = QUIET + len(levels) * CHECK_CYCLES / FREQUENCY
+    path = write_deck(folder, root, header, netlist, "check", f"model bench {VARIANTS['check']}",
+                      check_drive(levels), stop)
+    return simulate(folder, path, "check", stop)
+
+
 def hold(time, signal, start, stop):
     """Return the largest departure of a signal from its mean over a stretch, as a fraction."""
     time = np.asarray(time, dtype=float)
@@ -337,12 +385,9 @@ def revision():
     return commit.stdout.strip() + (" with uncommitted changes" if changed.stdout.strip() else "")
 
 
-def sweep_figures(folder, variant, vectors, corner):
-    """Judge the bias, write the table and return the sweep's figures."""
-    count, step, start, _ = steps()
+def bias_holds(variant, vectors, start):
+    """Return how closely VG2 and the stage current hold before the drive, or raise when they move."""
     time = np.real(raw.vector(vectors, "time"))
-
-    # Check that the bias holds over the quiet stretch
     gate = np.real(raw.vector(vectors, "xdut.xanalog.vg2"))
     stage = -np.real(current(vectors, "vpa"))
     gate_hold = hold(time, gate, 0.0, start)
@@ -352,6 +397,40 @@ def sweep_figures(folder, variant, vectors, corner):
           f"within {100 * stage_hold:.3f} %", flush=True)
     if max(gate_hold, stage_hold) > HOLD_LIMIT:
         raise BenchError(f"{variant}: the bias moves by more than {100 * HOLD_LIMIT:.0f} % before the drive")
+    return gate_hold, stage_hold
+
+
+def check_compression(sources, outputs):
+    """Return gain and OP1dB of the check sweep, or raise unless compression lies past the flat steps."""
+    try:
+        gain, op1db, position = compression_figures(sources, outputs)
+    except ValueError as error:
+        raise BenchError(f"check: {error}") from None
+    if position < len(CHECK_FLAT):
+        raise BenchError("check: the gain has fallen 1 dB before the steps around compression")
+    return gain, op1db
+
+
+def check_figures(vectors, levels):
+    """Judge the bias and return gain and OP1dB of the check sweep."""
+    gate_hold, stage_hold = bias_holds("check", vectors, QUIET)
+    time = np.real(raw.vector(vectors, "time"))
+    emf = np.real(raw.vector(vectors, "emf"))
+    output = np.real(raw.vector(vectors, "rfout"))
+    sources, outputs = step_phasors(time, emf, output, FREQUENCY, QUIET, CHECK_CYCLES / FREQUENCY, len(levels))
+    available_dbm, output_dbm = step_powers(sources, outputs)
+    for pin, pout in zip(available_dbm, output_dbm):
+        print(f"check step: available {pin:7.2f} dBm, output {pout:7.2f} dBm, gain {pout - pin:6.2f} dB", flush=True)
+    gain, op1db = check_compression(sources, outputs)
+    print(f"check: OP1dB {op1db:.3f} dBm, gain {gain:.3f} dB", flush=True)
+    return {"gain_db": gain, "op1db_dbm": op1db, "gate_hold": gate_hold, "stage_hold": stage_hold}
+
+
+def sweep_figures(folder, variant, vectors, corner):
+    """Judge the bias, write the table and return the sweep's figures."""
+    count, step, start, _ = steps()
+    time = np.real(raw.vector(vectors, "time"))
+    gate_hold, stage_hold = bias_holds(variant, vectors, start)
 
     # Check the body tie by the body's swing against the source
     body = np.real(raw.vector(vectors, "xdut.xanalog.xpa.body")) - np.real(raw.vector(vectors, "xdut.xanalog.xpa.x"))
@@ -386,9 +465,16 @@ def sweep_figures(folder, variant, vectors, corner):
         gain, op1db, position = compression_figures(sources, outputs)
     except ValueError as error:
         raise BenchError(f"{variant}: {error}") from None
-    past = available_dbm[-1] - (available_dbm[0] + position)
-    print(f"{variant}: OP1dB {op1db:.3f} dBm at step {position:.2f}, the sweep runs {past:.1f} dB past it", flush=True)
-    return {"table": table, "gain_db": gain, "op1db_dbm": op1db, "gate_hold": gate_hold, "stage_hold": stage_hold}
+    drive = compression.at_step(available_dbm, position)
+    print(f"{variant}: OP1dB {op1db:.3f} dBm at step {position:.2f}, the sweep runs "
+          f"{available_dbm[-1] - drive:.1f} dB past it", flush=True)
+    return {"table": table, "gain_db": gain, "op1db_dbm": op1db, "compression_drive_dbm": drive,
+            "gate_hold": gate_hold, "stage_hold": stage_hold}
+
+
+def agreement(model_op1db, transistor_op1db):
+    """Return the model's OP1dB less the transistors', as a magnitude in dB."""
+    return abs(model_op1db - transistor_op1db)
 
 
 def run_model(table, folder):
@@ -414,31 +500,39 @@ def main():
     twin.write_text(tie_body(netlist.read_text()))
     print(f"model: wrote {twin.name} with M2's body tied to its source", flush=True)
 
-    # Sweep both variants on the transistors
-    figures = {}
-    for variant, cells in (("pa_core", netlist), ("bodytied", twin)):
-        vectors = sweep(folder, root, header, cells, variant)
-        figures[variant] = sweep_figures(folder, variant, vectors, corner)
-        del vectors
+    # Sweep pa_core for its table
+    figures = {"pa_core": sweep_figures(folder, "pa_core", sweep(folder, root, header, netlist, "pa_core"), corner)}
+
+    # Check the transistors again around compression, in a run that made no table
+    levels = check_levels(figures["pa_core"]["compression_drive_dbm"])
+    print(f"model: check sweep of {len(levels)} steps of {CHECK_CYCLES} cycles, "
+          f"{levels[len(CHECK_FLAT)]:.2f} to {levels[-1]:.2f} dBm around compression", flush=True)
+    check = check_figures(check_sweep(folder, root, header, netlist, levels), levels)
+
+    # Sweep the twin
+    figures["bodytied"] = sweep_figures(folder, "bodytied", sweep(folder, root, header, twin, "bodytied"), corner)
 
     # Run the model on each table
     model = {variant: run_model(figures[variant]["table"], folder / f"model_{variant}") for variant in figures}
     core, twin_model = model["pa_core"], model["bodytied"]
     transistor = figures["pa_core"]
-    error = abs(core["op1db_dbm"] - transistor["op1db_dbm"])
+    holds = list(figures.values()) + [check]
 
     print(f"transistor_gain_db = {transistor['gain_db']:.4f}")
     print(f"transistor_op1db_dbm = {transistor['op1db_dbm']:.4f}")
+    print(f"check_gain_db = {check['gain_db']:.4f}")
+    print(f"check_op1db_dbm = {check['op1db_dbm']:.4f}")
     print(f"bodytied_gain_db = {figures['bodytied']['gain_db']:.4f}")
     print(f"bodytied_op1db_dbm = {figures['bodytied']['op1db_dbm']:.4f}")
     print(f"model_gain_db = {core['gain_db']:.4f}")
     print(f"model_op1db_dbm = {core['op1db_dbm']:.4f}")
-    print(f"op1db_error_db = {error:.4f}")
+    print(f"op1db_error_db = {agreement(core['op1db_dbm'], check['op1db_dbm']):.4f}")
+    print(f"interpolation_error_db = {agreement(core['op1db_dbm'], transistor['op1db_dbm']):.4f}")
     print(f"imd3_dbc = {core['imd3_dbc']:.4f}")
     print(f"bodytied_imd3_dbc = {twin_model['imd3_dbc']:.4f}")
     print(f"imd3_advantage_db = {twin_model['imd3_dbc'] - core['imd3_dbc']:.4f}")
-    print(f"vg2_hold_pct = {100 * max(f['gate_hold'] for f in figures.values()):.4f}")
-    print(f"stage_hold_pct = {100 * max(f['stage_hold'] for f in figures.values()):.4f}")
+    print(f"vg2_hold_pct = {100 * max(f['gate_hold'] for f in holds):.4f}")
+    print(f"stage_hold_pct = {100 * max(f['stage_hold'] for f in holds):.4f}")
     return 0
 
 

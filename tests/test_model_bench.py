@@ -169,3 +169,97 @@ def test_cosim_link_is_replaced_on_a_second_deck(tmp_path):
 def test_missing_cosim_file_fails(tmp_path):
     with pytest.raises(model_bench.BenchError, match="does not exist"):
         model_bench.link_cosim(tmp_path, f'sim_args=["{tmp_path}/absent.vvp"]')
+
+
+def agreement_limit():
+    """Return the model agreement row's limit from the locked limits."""
+    import tomllib
+    with open(pathlib.Path(__file__).resolve().parents[1] / "signoff/wold_tx.limits.toml", "rb") as handle:
+        rows = tomllib.load(handle)["spec"]
+    return next(row["max"] for row in rows if row["name"] == "model_agreement")
+
+
+def amplifier_with_memory(levels_dbm, cycles, memory_cycles, points_per_cycle=40):
+    """Return time, EMF and output of a stepped drive into an amplifier with memory.
+
+    Its gain compresses on a state that follows the incident amplitude with a time
+    constant of memory_cycles RF periods, as a bias that shifts under drive would.
+    Settled, it has 15 dB of gain and about 10 dBm of OP1dB.
+    """
+    step = cycles / FREQUENCY
+    count = len(levels_dbm)
+    time = np.arange(count * cycles * points_per_cycle + 2 * points_per_cycle) / (FREQUENCY * points_per_cycle)
+    index = np.minimum((time // step).astype(int), count - 1)
+    emf_peak = np.sqrt(8 * 50 * 1e-3 * 10 ** (np.asarray(levels_dbm) / 10))[index]
+    incident = emf_peak / 2
+    share = 1 - np.exp(-1 / (memory_cycles * points_per_cycle))
+    state = np.empty_like(incident)
+    level = incident[0]
+    for k, value in enumerate(incident):
+        level += share * (value - level)
+        state[k] = level
+    output_peak = 10 ** (15 / 20) * incident / np.sqrt(1 + (state / 0.39) ** 2)
+    angle = 2 * np.pi * FREQUENCY * time
+    return time, emf_peak * np.sin(angle), output_peak * np.sin(angle), step, count
+
+
+def agreement_of(tmp_path, table_cycles, memory_cycles):
+    """Tabulate a sweep, check it with the bench's check sweep, and return the model's error."""
+    from measure import compression, model_run
+
+    # Tabulate the stepped sweep
+    levels = list(range(model_bench.FIRST_DBM, model_bench.LAST_DBM + 1))
+    time, emf, output, step, count = amplifier_with_memory(levels, table_cycles, memory_cycles)
+    sources, outputs = model_bench.step_phasors(time, emf, output, FREQUENCY, 0.0, step, count)
+    incident, output_peak, phase = model_bench.table_rows(sources, outputs)
+    table = tmp_path / "memory.table"
+    model_bench.write_table(table, incident, output_peak, phase, ["amplifier with memory"])
+    _, _, position = model_bench.compression_figures(sources, outputs)
+    drive = compression.at_step(model_bench.step_powers(sources, outputs)[0], position)
+
+    # Check it with the longer, finer steps
+    check = model_bench.check_levels(drive)
+    time, emf, output, step, count = amplifier_with_memory(check, model_bench.CHECK_CYCLES, memory_cycles)
+    sources, outputs = model_bench.step_phasors(time, emf, output, FREQUENCY, 0.0, step, count)
+    _, check_op1db = model_bench.check_compression(sources, outputs)
+    model = model_run.run(table, tmp_path / "model")
+    return model_bench.agreement(model["op1db_dbm"], check_op1db)
+
+
+def test_table_with_memory_fails_agreement(tmp_path):
+    # Steps of 3 cycles against a memory of 6 cycles leave the table 1.4 dB late
+    assert agreement_of(tmp_path, 3, 6.0) > agreement_limit()
+
+
+def test_table_without_memory_meets_agreement(tmp_path):
+    assert agreement_of(tmp_path, 3, 0.3) < 0.1
+
+
+def test_check_levels_centre_on_compression():
+    levels = model_bench.check_levels(-5.37)
+    flat = len(model_bench.CHECK_FLAT)
+    assert levels[:flat] == [-26.0, -25.0, -24.0, -23.0]
+    assert np.all(np.diff(levels) > 0)
+    assert levels[flat] == pytest.approx(-8.25) and levels[-1] == pytest.approx(-2.75)
+    fine = np.diff(levels[flat:])
+    assert np.count_nonzero(np.isclose(fine, 0.25)) == 12
+
+
+def test_check_levels_of_an_early_compression_stay_above_the_flat_steps():
+    levels = model_bench.check_levels(-21.0)
+    assert levels[4] == pytest.approx(-22.5) and levels[-1] == pytest.approx(-18.5)
+    assert np.all(np.diff(levels) > 0)
+
+
+def test_check_levels_fail_without_room():
+    with pytest.raises(model_bench.BenchError):
+        model_bench.check_levels(-24.0)
+
+
+def test_early_compression_fails_the_check():
+    levels = [-26.0, -25.0, -24.0, -23.0, -22.0, -21.0]
+    gain = np.array([15.0, 15.0, 15.0, 15.0, 13.0, 12.5])
+    time, emf, output, step, count = waveforms(np.array(levels), gain, np.zeros(6), cycles=model_bench.CHECK_CYCLES)
+    sources, outputs = model_bench.step_phasors(time, emf, output, FREQUENCY, 0.0, step, count)
+    with pytest.raises(model_bench.BenchError):
+        model_bench.check_compression(sources, outputs)

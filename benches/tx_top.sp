@@ -1,7 +1,10 @@
 wold-tx whole circuit started by the sequencer
 * PD stays high, so only the sequencer's TEST_BIAS request turns the bias on.
 * The tester reads REP through ATEST, sets each window from it, strobes at a small
-* drive and near compression, then once without drive.
+* drive and near compression, then once without drive. The sequencer arms at about
+* 1.16 us. Each strobe comes 0.1 us after its drive or window changes, where DET
+* has settled, and the function drive holds 0.3 us, 0.2 us past the point where the
+* output power has settled within 0.001 dB.
 
 .include $ROOT/spice/coil.spice
 .include $ROOT/spice/match_in.spice
@@ -12,11 +15,11 @@ wold-tx whole circuit started by the sequencer
 .include $ROOT/build/tx_top_windows.spice
 
 .param rf_frequency=2.44e9
-.param rf_start=1.2u rf_change=1.6u rf_stop=2.0u
+.param rf_start=1.2u rf_change=1.45u rf_stop=1.75u window_change=1.5u
 .param small_dbm=-12 function_dbm=-6
 .param strobe_width=125n
-.param strobe_small=1.45u strobe_compressed=1.85u strobe_undriven=2.35u
-.param valid_time=160n
+.param strobe_small=1.3u strobe_compressed=1.6u strobe_undriven=1.85u
+.param valid_time=160n sim_stop=2.05u
 
 * Supplies
 vpa   board_pa 0 {vdd}
@@ -56,8 +59,8 @@ chold held 0 100p
 vsample sample_gate 0 pwl(0 0 1.1u 0 1.101u 1 1.15u 1 1.151u 0)
 
 * Set the windows, the second with its top at the pin's limit
-bvth_high vth_high_source 0 v = time < 1.7e-6 ? v(held) + {window_high_small} : 0.95
-bvth_low  vth_low_source  0 v = time < 1.7e-6 ? v(held) + {window_low_small} : v(held) + {window_low_compressed}
+bvth_high vth_high_source 0 v = time < {window_change} ? v(held) + {window_high_small} : 0.95
+bvth_low  vth_low_source  0 v = time < {window_change} ? v(held) + {window_low_small} : v(held) + {window_low_compressed}
 rvth_high vth_high_source VTH_HI 100
 rvth_low  vth_low_source  VTH_LO 100
 
@@ -81,11 +84,13 @@ xdut RFIN RFOUT VDD_PA VDDA VDDD VSS VSS_PA IREF PD TEST_EN CLK RST_N STROBE TSE
 .save v(rfout) v(emf) v(atest) v(held) v(vth_hi) v(vth_lo) v(test_pass) v(test_fail) v(test_done)
 .save v(xdut.xanalog.det) v(xdut.xanalog.rep) v(xdut.cmp_hi) v(xdut.cmp_lo) v(xdut.test_bias) i(vpa)
 
+.csparam sim_stop={sim_stop}
+
 .options num_threads=1 method=gear maxord=2
 .control
 set filetype=binary
 let step_max = 1 / (30 * 2.44e9)
-tran 10p 2.55u 0 $&step_max
+tran 10p $&sim_stop 0 $&step_max
 write tx_top.raw
 .endc
 .end

@@ -2,6 +2,8 @@
 
 Both runs share one ngspice session, so the process corner and the mismatch
 sample are the same. DET and REP are read through ATEST, as a tester would.
+At 27 C and 2.5 V the trim run would repeat the start of the sweep step for
+step, so the bench then trims on the sweep's own steps.
 """
 
 import os
@@ -15,12 +17,22 @@ from measure import deck, detector_law, raw, rf
 
 FREQUENCY = 2.44e9
 DRIVES_DBM = list(range(-17, -3))
-SETTLE = 0.6e-6
+
+# Read REP, then DET, from the operating point
+# Each run starts from the operating point with the bias on, so REP is read at
+# once and the drive follows. The first step is longer, because ATEST must slew
+# from REP to DET as the detector first charges.
+REP_READ = (20e-9, 40e-9)
+SELECT_CHANGE = 40e-9
+SETTLE = 50e-9
 FIRST_STEP = 0.2e-6
 STEP = 0.12e-6
 TRIM_DBM = 4.0
 RANGE_DBM = (0.0, 8.0)
 TOP_DBM = 8.5
+
+# Trim conditions
+TRIM = {"vdd": 2.5, "vddd": 1.8, "temp": 27.0}
 
 
 def schedule():
@@ -43,12 +55,29 @@ def drive_source():
     return "\n".join(lines)
 
 
+def trim_steps():
+    """Return how many drive steps the trim run takes, up to -10 dBm of drive."""
+    return next(index for index, dbm in enumerate(DRIVES_DBM) if dbm >= -10) + 1
+
+
+def trims_on_sweep(corner):
+    """Return whether the corner's sweep runs at the trim conditions."""
+    return all(abs(corner[key] - value) < 1e-9 for key, value in TRIM.items())
+
+
 def write_deck(folder, root, header, netlist, corner):
-    """Write the two-run deck into the run folder."""
+    """Write the deck of the trim run and the sweep into the run folder."""
     steps = schedule()
     stop = steps[-1][1]
-    trim_stop = next(end for (start, end), dbm in zip(steps, DRIVES_DBM) if dbm >= -10)
+    trim_stop = steps[trim_steps() - 1][1]
     step_max = 1 / (20 * FREQUENCY)
+    trim = f"""* Trim at 27 C and 2.5 V
+option temp={TRIM['temp']:g}
+tran 10p {trim_stop:.6e} 0 {step_max:.6e}
+write trim.raw
+"""
+    if trims_on_sweep(corner):
+        trim = "* Trim on the sweep, which runs at 27 C and 2.5 V\n"
     text = f"""wold-tx detector trim and sweep
 .include {header}
 .include {netlist}
@@ -58,7 +87,7 @@ def write_deck(folder, root, header, netlist, corner):
 .include {root}/spice/wold_tx.spice
 .include {root}/benches/package.spice
 
-.param vdd_run=2.5 vddd_run=1.8
+.param vdd_run={TRIM['vdd']:g} vddd_run={TRIM['vddd']:g}
 
 * Supplies
 vpa   board_pa 0 {{vdd_run}}
@@ -75,9 +104,9 @@ rbias 0 TEST_BIAS 100
 vthh  VTH_HI 0 0.9
 vthl  VTH_LO 0 0.3
 
-* Select REP, leave a gap, then select DET, through kit buffers as the sequencer does
-vrep  rep_select 0 pwl(0 0 0.2u 0 0.201u {{vddd_run}} 0.5u {{vddd_run}} 0.501u 0)
-vdet  det_select 0 pwl(0 0 0.6u 0 0.601u {{vddd_run}})
+* Select REP, then DET, through kit buffers as the sequencer does
+vrep  rep_select 0 pwl(0 {{vddd_run}} {SELECT_CHANGE:.6e} {{vddd_run}} {SELECT_CHANGE + 1e-9:.6e} 0)
+vdet  det_select 0 pwl(0 0 {SELECT_CHANGE + 1e-9:.6e} 0 {SELECT_CHANGE + 2e-9:.6e} {{vddd_run}})
 xrep  rep_select 0 0 VDDD VDDD SEL_REP sky130_fd_sc_hd__buf_2
 xdet  det_select 0 0 VDDD VDDD SEL_DET sky130_fd_sc_hd__buf_2
 xvg1  0 0 0 VDDD VDDD SEL_VG1 sky130_fd_sc_hd__buf_2
@@ -104,11 +133,7 @@ xdut RFIN RFOUT VDD_PA VDDA VDDD VSS VSS_PA IREF PD 0 VTH_HI VTH_LO ATEST
 set filetype=binary
 save atest rfout emf xdut.det xdut.rep
 
-* Trim at 27 C and 2.5 V
-option temp=27
-tran 10p {trim_stop:.6e} 0 {step_max:.6e}
-write trim.raw
-
+{trim}
 * Sweep at the corner
 alterparam vdd_run={corner['vdd']}
 alterparam vddd_run={corner['vddd']}
@@ -129,9 +154,11 @@ def readings(vectors, last_step):
     time = np.real(raw.vector(vectors, "time"))
     atest = np.real(raw.vector(vectors, "atest"))
     output = np.real(raw.vector(vectors, "rfout"))
-    rep = rf.mean_value(time, atest, 0.48e-6, 0.5e-6)
+    rep = rf.mean_value(time, atest, *REP_READ)
     true_dbm, difference = [], []
     for start, end in schedule()[:last_step]:
+        if end > time[-1] + 1e-12:
+            raise RuntimeError(f"the run ends at {time[-1]:.4g} s, before its step ending at {end:.4g} s")
         amplitude = abs(rf.phasor(time, output, FREQUENCY, end - 20 / FREQUENCY, 20))
         true_dbm.append(detector_law.dbm_of_amplitude(amplitude))
         difference.append(rf.mean_value(time, atest, end - 10e-9, end) - rep)
@@ -155,9 +182,8 @@ def main():
         raise RuntimeError(f"ngspice failed, see {log}")
 
     # Trim at the step nearest the trim power
-    trim_vectors = raw.read_raw(folder / "trim.raw")
-    steps_in_trim = sum(1 for start, end in schedule() if end <= np.real(trim_vectors["time"][-1]) + 1e-12)
-    _, trim_dbm, trim_difference = readings(trim_vectors, steps_in_trim)
+    trim_vectors = raw.read_raw(folder / ("sweep.raw" if trims_on_sweep(corner) else "trim.raw"))
+    _, trim_dbm, trim_difference = readings(trim_vectors, trim_steps())
     index = int(np.argmin(np.abs(trim_dbm - TRIM_DBM)))
     coupling = detector_law.trim(trim_difference[index], detector_law.amplitude_of_dbm(trim_dbm[index]))
     print(f"trim: {trim_dbm[index]:.2f} dBm read as {1e3 * trim_difference[index]:.1f} mV, coupling {coupling:.4f}")

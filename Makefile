@@ -58,7 +58,7 @@ $(BUILD)/gds/%.gds: layout/%.tcl
 # then merge each transistor's fingers into one instance
 # Magic's rules give the well only 120 aF/um2, under half the junction's at its working bias.
 # Finger by finger, the 310 fingers of M1 and M2 make whole-circuit transients about 20 times slower.
-extraction: $(BUILD)/extracted/pa_core_well.spice
+extraction: $(BUILD)/extracted/pa_core_well.spice $(BUILD)/extracted/bias_merged.spice
 
 $(BUILD)/extracted/pa_core_well.spice: $(VENV)/installed $(BUILD)/gds/pa_core.gds $(BUILD)/netlist/pa_core_lvs.spice measure/well.py measure/fingers.py
 	@mkdir -p $(@D)
@@ -67,6 +67,18 @@ $(BUILD)/extracted/pa_core_well.spice: $(VENV)/installed $(BUILD)/gds/pa_core.gd
 	  || { cat $(@D)/pa_core.log; exit 1; }
 	@python3 -m measure.well $(BUILD)/gds/pa_core.gds $(@D)/magic/pa_core.spice >$(@D)/pa_core_junction.spice
 	@python3 -m measure.fingers $(BUILD)/netlist/pa_core_lvs.spice $(@D)/pa_core_junction.spice >$@.new
+	@mv $@.new $@
+
+# Extract bias with Magic, then merge each device's fingers into one instance
+# The transmitter's benches simulate this netlist, which keeps every wiring capacitor and
+# each finger's own junctions, with 64 transistors in place of 183. bias.toml signs the
+# block off on signoff's own extraction, finger by finger.
+$(BUILD)/extracted/bias_merged.spice: $(VENV)/installed $(BUILD)/gds/bias.gds $(BUILD)/netlist/bias.spice measure/fingers.py
+	@mkdir -p $(@D)
+	@echo "extract bias"
+	@signoff extract signoff/bias.toml bias --to $(@D)/bias_magic >$(@D)/bias.log 2>&1 \
+	  || { cat $(@D)/bias.log; exit 1; }
+	@python3 -m measure.fingers --junctions extracted $(BUILD)/netlist/bias.spice $(@D)/bias_magic/bias.spice >$@.new
 	@mv $@.new $@
 
 # Draw the datasheet's curves from the last make signoff

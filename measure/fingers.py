@@ -95,7 +95,7 @@ def evaluate(expression, values):
 
 
 def schematic_devices(text):
-    """The schematic's MOS devices of more than one finger."""
+    """The schematic's MOS devices with their sizes."""
     devices = []
     for logical in _logical_lines(text):
         if not logical[0].strip() or logical[0].lstrip()[0] in "*.":
@@ -114,9 +114,8 @@ def schematic_devices(text):
         for key in ("m", "mult"):
             if float(parameters.get(key, 1)) != 1:
                 raise FingerError(f"{name} in the schematic is multiplied, which the merge does not handle")
-        if values["nf"] > 1:
-            device["size"] = values
-            devices.append(device)
+        device["size"] = values
+        devices.append(device)
     return devices
 
 
@@ -124,18 +123,22 @@ def _key(model, gate, body, length, drain, source):
     return (model.lower(), gate.lower(), body.lower(), round(length, 6), frozenset((drain.lower(), source.lower())))
 
 
-def merge(netlist, schematic):
+def merge(netlist, schematic, junctions="schematic"):
     """The extracted netlist with each device's fingers as one repeated finger and shorted dummies dropped.
 
+    Schematic devices in parallel on the same nets share their fingers, each taking
+    as many as its nf. The junctions are the schematic's expressions, or with
+    junctions="extracted" the fingers' own areas and perimeters, shared out evenly.
     Returns the netlist and a count of (fingers merged, devices written, dummies dropped).
     """
+    if junctions not in ("schematic", "extracted"):
+        raise FingerError(f"junctions must be schematic or extracted, not {junctions}")
     wanted = {}
     for device in schematic_devices(schematic):
         drain, gate, source, body = device["nets"]
         key = _key(device["model"], gate, body, device["size"]["l"], drain, source)
-        if key in wanted:
-            raise FingerError(f"{wanted[key]['name']} and {device['name']} join the same nets, so their fingers cannot be told apart")
-        wanted[key] = device
+        wanted.setdefault(key, []).append(device)
+    wanted = {key: devices for key, devices in wanted.items() if sum(device["size"]["nf"] for device in devices) > 1}
 
     # Sort the extracted fingers
     groups = {}
@@ -172,17 +175,23 @@ def merge(netlist, schematic):
             device = fingers[0][1]
             raise FingerError(f"{len(fingers)} parallel fingers of {device['model']} on gate {device['nets'][1]} "
                               "have no device of more than one finger in the schematic")
-        target = wanted[key]
-        size = target["size"]
+        targets = wanted[key]
+        label = " and ".join(target["name"] for target in targets)
+        count = sum(round(target["size"]["nf"]) for target in targets)
+        total = sum(target["size"]["w"] for target in targets)
         width = sum(_number(device, "w") for _, device in fingers)
-        if len(fingers) != round(size["nf"]):
-            raise FingerError(f"{target['name']} has {len(fingers)} fingers drawn and nf={size['nf']:g} in the schematic")
-        if abs(width - size["w"]) > 1e-6 * size["w"]:
-            raise FingerError(f"{target['name']} has {width:g} um drawn and W={size['w']:g} in the schematic")
-        if target["name"].lower() in names:
-            raise FingerError(f"{target['name']} is already an instance of the extracted netlist")
-        merged[key] = target
-    missing = [device["name"] for key, device in wanted.items() if key not in merged]
+        if len(fingers) != count:
+            raise FingerError(f"{label} has {len(fingers)} fingers drawn and nf={count:g} in the schematic")
+        if abs(width - total) > 1e-6 * total:
+            raise FingerError(f"{label} has {width:g} um drawn and W={total:g} in the schematic")
+        for target in targets:
+            if target["name"].lower() in names:
+                raise FingerError(f"{target['name']} is already an instance of the extracted netlist")
+        shares = {}
+        if junctions == "extracted":
+            shares = {target["name"]: _finger_junctions(fingers, target["nets"][0]) for target in targets}
+        merged[key] = (targets, shares)
+    missing = [device["name"] for key, devices in wanted.items() if key not in merged for device in devices]
     if missing:
         raise FingerError(f"no parallel fingers found for {', '.join(missing)}")
 
@@ -198,26 +207,45 @@ def merge(netlist, schematic):
         if kind == "text":
             out.extend(item)
         elif item in merged:
-            out.append(_instance(merged[item], spelling) + "\n")
+            targets, shares = merged[item]
+            for target in targets:
+                out.append(_instance(target, spelling, shares.get(target["name"])) + "\n")
             count += len(groups[item])
         else:
             out.extend(groups[item][0][0])
-    return "".join(out), (count, len(merged), dropped)
+    written = sum(len(targets) for targets, _ in merged.values())
+    return "".join(out), (count, written, dropped)
 
 
-def _instance(device, spelling):
-    """One finger repeated nf times, with the schematic's junctions shared among the fingers.
+def _finger_junctions(fingers, drain):
+    """Mean ad, pd, as and ps of one finger, with drain and source taken on the schematic's drain net."""
+    sums = dict.fromkeys(JUNCTIONS, 0.0)
+    for _, device in fingers:
+        flipped = device["nets"][0].lower() != drain.lower()
+        for key in JUNCTIONS:
+            side = {"ad": "as", "pd": "ps", "as": "ad", "ps": "pd"}[key] if flipped else key
+            sums[key] += _number(device, side)
+    return {key: value / len(fingers) for key, value in sums.items()}
+
+
+def _instance(device, spelling, shares=None):
+    """One finger repeated nf times, with the junctions shared among the fingers.
 
     The kit's models pick their bin and scale their corner shifts by the width of
     one instance, so a single instance of the whole width would not behave as the
     drawn fingers do. One finger with m and mult of nf does, and mult scales its
-    mismatch with the whole area.
+    mismatch with the whole area. shares gives one finger's extracted junctions,
+    oriented to the schematic's drain; without it the schematic's expressions are
+    shared out.
     """
     size = device["size"]
     count = round(size["nf"])
     nets = " ".join(spelling.get(net.lower(), net) for net in device["nets"])
     junctions = []
     for key in JUNCTIONS:
+        if shares is not None:
+            junctions.append(f"{key}={shares[key]:.6g}")
+            continue
         if key not in device["parameters"]:
             raise FingerError(f"{device['name']} in the schematic has no {key}")
         junctions.append(f"{key}={evaluate(device['parameters'][key], size) / count:.6g}")
@@ -226,12 +254,17 @@ def _instance(device, spelling):
 
 
 def main(argv):
+    junctions = "schematic"
+    if len(argv) == 5 and argv[1] == "--junctions":
+        junctions = argv[2]
+        argv = argv[:1] + argv[3:]
     if len(argv) != 3:
-        sys.exit("usage: python -m measure.fingers SCHEMATIC.spice EXTRACTED.spice > MERGED.spice")
+        sys.exit("usage: python -m measure.fingers [--junctions schematic|extracted] SCHEMATIC.spice EXTRACTED.spice"
+                 " > MERGED.spice")
     schematic_path, netlist_path = argv[1:]
-    print(f"fingers: merging {netlist_path} against {schematic_path}", file=sys.stderr)
+    print(f"fingers: merging {netlist_path} against {schematic_path}, {junctions} junctions", file=sys.stderr)
     try:
-        text, (fingers, devices, dummies) = merge(open(netlist_path).read(), open(schematic_path).read())
+        text, (fingers, devices, dummies) = merge(open(netlist_path).read(), open(schematic_path).read(), junctions)
     except FingerError as error:
         sys.exit(f"fingers: {error}")
     print(f"fingers: {fingers} fingers merged into {devices} devices, {dummies} shorted dummies dropped", file=sys.stderr)

@@ -135,3 +135,51 @@ def test_expressions_follow_spice_integer_division():
     assert fingers.evaluate("-W + 1", {"w": 2}) == -1
     with pytest.raises(fingers.FingerError):
         fingers.evaluate("__import__('os')", {"W": 1})
+
+
+PARALLEL_SCHEMATIC = """.subckt mirror IN OUT VSS
+XMA OUT IN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=1 W=12 nf=2 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
++ pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+XMB OUT IN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=1 W=6 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
++ pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+.ends
+"""
+
+PARALLEL_EXTRACTED = """.subckt mirror IN OUT VSS
+X0 out IN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 ad=1.0 pd=5.0 as=2.0 ps=9.0 w=6 l=1
+X1 VSS IN out VSS sky130_fd_pr__nfet_g5v0d10v5 ad=2.0 pd=9.0 as=1.0 ps=5.0 w=6 l=1
+X2 out IN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 ad=1.0 pd=5.0 as=0.5 ps=3.0 w=6 l=1
+X3 VSS VSS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 ad=1.0 pd=5.0 as=1.0 ps=5.0 w=6 l=1
+.ends
+"""
+
+
+def test_parallel_devices_share_their_fingers():
+    text, counts = fingers.merge(PARALLEL_EXTRACTED, PARALLEL_SCHEMATIC, "extracted")
+    assert counts == (3, 2, 1)
+    devices = {line.split()[0]: line.split() for line in text.splitlines() if line.startswith("X")}
+    assert sorted(devices) == ["XMA", "XMB"]
+    assert parameters(devices["XMA"])["mult"] == 2 and parameters(devices["XMB"])["mult"] == 1
+
+
+def test_extracted_junctions_follow_the_schematic_drain():
+    text, _ = fingers.merge(PARALLEL_EXTRACTED, PARALLEL_SCHEMATIC, "extracted")
+    devices = {line.split()[0]: line.split() for line in text.splitlines() if line.startswith("X")}
+    # X1 is drawn with drain and source swapped, so its as counts on the drain side
+    a = parameters(devices["XMA"])
+    assert a["ad"] == pytest.approx(1.0) and a["pd"] == pytest.approx(5.0)
+    assert a["as"] == pytest.approx(1.5) and a["ps"] == pytest.approx(7.0)
+    # Three fingers' junctions are shared out, so their total is kept
+    b = parameters(devices["XMB"])
+    assert 2 * a["as"] + b["as"] == pytest.approx(4.5)
+
+
+def test_unknown_junction_choice_fails():
+    with pytest.raises(fingers.FingerError, match="junctions must be"):
+        fingers.merge(PARALLEL_EXTRACTED, PARALLEL_SCHEMATIC, "average")
+
+
+def test_parallel_fingers_short_of_the_schematic_fail():
+    without = PARALLEL_EXTRACTED.replace("X2 out IN VSS VSS", "X2 out IN2 VSS VSS")
+    with pytest.raises(fingers.FingerError, match="XMA and XMB has 2 fingers drawn and nf=3"):
+        fingers.merge(without, PARALLEL_SCHEMATIC)

@@ -165,3 +165,38 @@ The first landed circuit was read as netlists, benches and measurement code, and
      - low
      - The README's test command makes a venv under build/, and .ci/run installs python3-venv where it is missing.
      - .ci/run on a clean clone with an empty HOME.
+
+Review of the built specification
+---------------------------------
+
+The design at its first full sign-off was read as netlists, benches and measurement code, and single benches were run on clean clones. Findings 21 to 24, 26 and 29 concern the core's wiring resistance, replica, rated drive and well, and have no test or run in the project yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 26 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 25
+     - The model agreement compared the model with the very sweep that wrote its table, so it could catch only interpolation.
+     - medium
+     - The model bench runs pa_core a second time, with 24-cycle steps in place of 20 and 0.25 dB steps within 1.5 dB of the table's compression drive, and compares the model's OP1dB with that run. The old figure stays as ``interpolation_error_db``.
+     - ``model_agreement`` row on ``op1db_error_db``, and the project row ``model_interpolation``. ``test_table_with_memory_fails_agreement`` in tests/test_model_bench.py tabulates an amplifier whose compression lags its drive by 6 RF cycles with steps of 3 cycles, and its error passes the row's limit. ``test_table_without_memory_meets_agreement`` is its control.
+   * - 27
+     - One NaN sample on M1's drain moved the worst stress to M2 at 0.28, where M1 stood at 1.39, and a NaN in one K case dropped that case from tx_sparam.
+     - low
+     - The raw reader rejects any sample that is not finite, and the stress code rejects a waveform that holds one.
+     - tests/test_posts_reject_nan.py runs the tx_power, tx_idle, tx_top and tx_sparam posts on a raw file with one NaN, and each fails. tests/test_raw.py and tests/test_stress.py test the reader and the stress code alone.
+   * - 28
+     - A clean-clone CI run took 88 minutes and 483 CPU-minutes on 8 cores, against an aim of 30 minutes, and tx_top at ff_hot ended within a minute of its time-out.
+     - medium
+     - The transmitter's benches simulate the bias block's extraction with its fingers merged, 64 transistors in place of 183. The detector bench reads REP at the operating point and drives at once, and it trims on its own sweep when the corner is the trim's 27 C and 2.5 V. tx_top strobes sooner after each change and ends at 2.05 us. The output coil fault is aimed at the IMD3 row at tt alone. tx_top keeps its step ceiling over the whole run, because ngspice keeps a transient's ceiling across stop and resume and the sequencer's co-simulation cannot be carried into a second run.
+     - .ci/run prints its wall and CPU time. CI of d88ac6d on a clean clone took 18 min 33 s and 117.4 CPU-minutes on 8 cores. doc/ci_time.md records each bench's figures and run time at tt before and after, every figure within 0.01 dB and 1 mV.
+   * - 30
+     - No transistor bench selected TSEL 2 or 3.
+     - low
+     - The test mux bench selects DET, VG2, REP and VG1 through the sequencer with the bias on and the tester's load on the pad.
+     - ``test_mux_error`` row of the test_mux bench, at every corner.

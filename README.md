@@ -48,13 +48,13 @@ Keep VSS and VSS_PA on separate bond wires and join them only on the board. If t
 
 ## Results
 
-The figures below come from the run `make signoff` of revision b72bf81, which runs `signoff run` whole on signoff/wold_tx.toml, signoff/pa_core.toml and signoff/bias.toml. All three ended SIGNOFF PASS. pa_core and bias ran as their extracted layouts, with Magic's wiring capacitance and no wire resistance. The detector, comparators, test mux and the sequencer's gates ran as schematics, since they are not drawn, and for that reason signoff's own table calls every transistor row met on the schematic. The rows ran at the five corners (tt, ss_hot, ss_cold, ff_cold, ff_hot) through the package above, and the mismatch rows ran 8 fixed-seed samples at tt. The model rows come from the model on the tables that the model bench took from the extracted transistors in the same run. The worst corner is named. doc/datasheet.md gives the typical figures and the curves.
+The figures below come from the CI run of revision d88ac6d on a clean clone, whose `make test` runs `signoff run` whole on signoff/wold_tx.toml, signoff/pa_core.toml and signoff/bias.toml. All three ended SIGNOFF PASS. pa_core and bias ran as their extracted layouts, with Magic's wiring capacitance and no wire resistance, each with its fingers merged into the schematic's devices. The detector, comparators, test mux and the sequencer's gates ran as schematics, since they are not drawn, and for that reason signoff's own table calls every transistor row met on the schematic. The rows ran at the five corners (tt, ss_hot, ss_cold, ff_cold, ff_hot) through the package above, and the mismatch rows ran 8 fixed-seed samples at tt. The model rows come from the model on the tables that the model bench took from the extracted transistors in the same run. The worst corner is named. doc/datasheet.md gives the typical figures and the curves.
 
 | Row | Limit | Worst figure | Where | Source |
 |---|---|---|---|---|
 | Small-signal gain (tx_power) | at least 10 dB | 14.79 dB | ss_hot | extracted pa_core and bias |
 | Output 1 dB compression (tx_power) | at least 8 dBm | 8.69 dBm | ss_hot | extracted pa_core and bias |
-| Output 1 dB compression, 8 mismatch samples | at least 8 dBm | 10.13 dBm | tt, sample 8 | extracted pa_core and bias |
+| Output 1 dB compression, 8 mismatch samples | at least 8 dBm | 9.99 dBm | tt, sample 8 | extracted pa_core and bias |
 | PAE at OP1dB (tx_power) | at least 15 % at tt | 20.65 % | tt | extracted pa_core and bias |
 | Voltage stress ratio up to compression (tx_power) | at most 1 | 0.828, M1 drain to source | ff_hot | extracted pa_core and bias |
 | Rollett K, 0.1 to 10 GHz, worst of four supply cases (tx_sparam) | at least 1 | 1.25 | ss_cold | extracted pa_core and bias |
@@ -65,12 +65,14 @@ The figures below come from the run `make signoff` of revision b72bf81, which ru
 | Bias settled from the enable edge (bias_settle, tx_idle) | at most 0.5 us | 0.383 us | ss_hot | extracted pa_core and bias |
 | Voltage stress ratio from each enable edge (startup_stress, tx_idle) | at most 1 | 0.925, M1 drain to source | ff_cold | extracted pa_core and bias |
 | Voltage stress ratio in power-down (powerdown_stress, tx_idle) | at most 1 | 0.919, M1 drain to source | ff_cold | extracted pa_core and bias |
-| Detector error, 0 to 8 dBm (detector) | at most 2 dB | 0.57 dB | ff_cold | schematic detector, extracted core |
-| Detector error, 8 mismatch samples | at most 2 dB | 0.17 dB | tt, sample 3 | schematic detector, extracted core |
+| ATEST against the selected input, four inputs (test_mux_error, test_mux) | at most 5 mV | 3.64 mV | ss_hot | schematic mux, extracted core and bias |
+| Detector error, 0 to 8 dBm (detector) | at most 2 dB | 0.55 dB | ff_cold | schematic detector, extracted core |
+| Detector error, 8 mismatch samples | at most 2 dB | 0.21 dB | tt, sample 3 | schematic detector, extracted core |
 | Output at -6 dBm drive, whole circuit (tx_top) | at least 4 dBm | 7.96 dBm | ss_hot | extracted pa_core and bias |
 | Self-test latches pass with drive, fail without (tx_top) | 1 | 1 | every corner | extracted pa_core and bias |
-| IMD3 at 0 dBm a tone (model bench) | at most -30 dBc | -38.15 dBc | ss_hot | model on tables of extracted pa_core and bias |
-| OP1dB of the model against the transistors (model bench) | at most 0.5 dB | 0.012 dB | tt | model, extracted pa_core and bias |
+| IMD3 at 0 dBm a tone (model bench, and imd3_tt at tt alone) | at most -30 dBc | -38.15 dBc | ss_hot | model on tables of extracted pa_core and bias |
+| OP1dB of the model against the check sweep of the transistors (model_agreement) | at most 0.5 dB | 0.013 dB | ff_cold | model, extracted pa_core and bias |
+| OP1dB of the model against the sweep of its own table (model_interpolation) | at most 0.1 dB | 0.012 dB | tt | model, extracted pa_core and bias |
 | IMD3 advantage over the body-tied twin (model bench, stretch) | at least 3 dB | 0.62 dB, missed | ss_cold | model on tables of extracted pa_core and bias |
 | Failed checks of the logic bench (logic) | 0 | 0 of 170 checks | no corners | model on the tt table, sequencer RTL |
 | Outputs unknown after reset (logic) | 0 | 0 | no corners | model with the sequencer's RTL and its Yosys gate netlist |
@@ -78,7 +80,9 @@ The figures below come from the run `make signoff` of revision b72bf81, which ru
 | Hold slack, slow and fast corners, 5 % derate (flow) | at least 0 ns | 0.210 ns | fast | routed sequencer |
 | Routing and DRC violations (flow) | 0 | 0 | | routed sequencer |
 
-The three planted faults in signoff/wold_tx.toml were each caught by their row in the same run. OP1dB at ss_hot is 8.69 dBm, 0.69 dB above its limit, and the design aimed at 9 dBm. The stress rows have the least margin, at M1's drain at ff_cold from the enable edge and in power-down, where V_X is highest. The match_out loss that tx_power prints is 0.87 dB at tt against a 0.6 dB budget, because the drain capacitance is 0.44 pF rather than the 0.25 pF that the budget assumed. The stretch row on the body-tied twin is missed at every corner, and section Model bench says why.
+The rows test_mux_error, imd3_tt and model_interpolation are the project's own, beside the specification's. The three planted faults in signoff/wold_tx.toml were each caught by their row in the same run. The output coil fault is aimed at imd3_tt, so that it reruns the model bench at tt alone. OP1dB at ss_hot is 8.69 dBm, 0.69 dB above its limit, and the design aimed at 9 dBm. The stress rows have the least margin, at M1's drain at ff_cold from the enable edge and in power-down, where V_X is highest. The match_out loss that tx_power prints is 0.86 dB at tt against a 0.6 dB budget, because the drain capacitance is 0.44 pF rather than the 0.25 pF that the budget assumed. The stretch row on the body-tied twin is missed at every corner, and section Model bench says why. It stands in signoff/pending with its best figure.
+
+Now that the bias block runs merged, the mismatch samples draw one value for each of its schematic devices, where they drew one for each drawn finger before. The kit's mismatch scales with width, length and mult, so the spread should stay the same, but no many-sample run of the bias block was made to show it, and each sample's figures moved. The worst OP1dB of the 8 samples is 9.99 dBm (10.13 dBm before), and the worst detector error is 0.21 dB (0.17 dB before). Each worst figure of the five corners in the table equals that of the run `make signoff` of revision b72bf81 within 0.01 dB and 1 mV, apart from the detector error at ff_cold, 0.57 dB there and 0.55 dB here. The detector bench now reads REP at the operating point, which moved REP by 0.2 mV at tt, but the change at ff_cold was not traced to one cause.
 
 ## Test mode
 
@@ -99,6 +103,16 @@ The tester holds PD high and raises TEST_EN. The sequencer requests bias with TE
 | 1 | REP |
 | 2 | VG1 |
 | 3 | VG2 |
+
+The test mux bench, benches/test_mux.sp, checks every input on the transistors. It starts from the operating point with PD low, raises TEST_EN and steps TSEL through DET, VG2, REP and VG1 every 0.5 us, so that the sequencer drives the mux's gates through its own buffers and opens every gate for 4 CLK periods at each change. REP follows VG2, the highest input, so the pad must discharge. The pad carries the tester's 1 Mohm and 10 pF. The bench reads ATEST and the selected node over the last 30 ns of each window, and its row test_mux_error holds the worst difference to 5 mV, a tenth of the detector law's slope U. The figures below come from the CI run of revision d88ac6d. The VG2 error is the 1 Mohm meter's current through the closed gate.
+
+| Corner | DET | VG2 | REP | VG1 | VG1 read |
+|---|---|---|---|---|---|
+| tt | 0.06 mV | 2.12 mV | 0.06 mV | 0.41 mV | 1.018 V |
+| ss_hot | 0.07 mV | 3.64 mV | 0.08 mV | 1.09 mV | 1.067 V |
+| ss_cold | 0.05 mV | 3.05 mV | 0.04 mV | 1.03 mV | 1.068 V |
+| ff_cold | 0.05 mV | 1.17 mV | 0.05 mV | 0.21 mV | 0.972 V |
+| ff_hot | 0.08 mV | 1.60 mV | 0.08 mV | 0.30 mV | 0.972 V |
 
 ## Model
 
@@ -186,39 +200,47 @@ It runs `python3 -m measure.logic_bench TABLE --work build/logic`, which compile
 
 The model bench draws the model's tables from the transistors at each corner and holds the model to them. It is the command bench `model` of signoff/wold_tx.toml, measure/model_bench.py. It simulates the whole transmitter as tx_power does, with the extracted pa_core and bias, the other blocks as schematics, the package, both matches and a 50 ohm source and load. PD is low from time zero, so ngspice starts from the operating point. The bench fails unless VG2 and the VDD_PA current hold within 1 % over the 40 ns before the drive. The drive then steps a 2.44 GHz tone from -26 to 0 dBm available in 1 dB steps of 20 RF cycles, with a time step of at most 1/40 of the RF period, and each step is read over its last 10 cycles. The bench writes the table pa_core.table into the run folder, in the model's format, and finds the transistors' OP1dB with measure.compression, as tx_power does.
 
-The bench repeats the sweep for the body-tied twin, at the same level of extraction. The twin is a copy of the run's netlist, cells_bodytied.spice, in which a zero-volt source inside pa_core joins body, M2's isolated p-well, to x, its source, across R_SB. The bench stops when pa_core, either node, R_SB between them or M2 on them is missing. After the runs it checks that the twin's body stays on its source while pa_core's body swings. It then runs the model on both tables with measure.model_run and prints these figures:
+The model must then agree with a transistor run that did not make its table. The bench runs pa_core a second time, the check sweep, from the same operating point. Its steps are 24 RF cycles long in place of 20, each read over its last 12 cycles. The four lowest steps, -26 to -23 dBm, make the flat reference. The drive then jumps to 3 dB below the table sweep's compression drive, rounded to 0.25 dB, and climbs in 0.5 dB steps to 1.5 dB below it, in 0.25 dB steps to 1.5 dB above it and in 0.5 dB steps to 2.5 dB above it. The jump and the slower climb through compression would show any memory that the table's steps could not hold. The bench fails unless the check sweep's gain falls 1 dB among those steps, and it drops any of them that would fall among the flat steps, as for a part that compresses early.
+
+The bench repeats the table sweep for the body-tied twin, at the same level of extraction. The twin is a copy of the run's netlist, cells_bodytied.spice, in which a zero-volt source inside pa_core joins body, M2's isolated p-well, to x, its source, across R_SB. The bench stops when pa_core, either node, R_SB between them or M2 on them is missing. After the runs it checks that the twin's body stays on its source while pa_core's body swings. It then runs the model on both tables with measure.model_run and prints these figures:
 
 | Figure | Meaning | Row |
 |---|---|---|
-| imd3_dbc | IMD3 of the model on pa_core's table, two tones 2 MHz apart at 0 dBm each | imd3 |
-| op1db_error_db | Model OP1dB less the transistors' OP1dB, as a magnitude | model_agreement |
+| imd3_dbc | IMD3 of the model on pa_core's table, two tones 2 MHz apart at 0 dBm each | imd3, imd3_tt |
+| op1db_error_db | Model OP1dB less the check sweep's OP1dB, as a magnitude | model_agreement |
+| interpolation_error_db | Model OP1dB less the OP1dB of the sweep that wrote its table, as a magnitude | model_interpolation |
 | imd3_advantage_db | The twin's IMD3 less pa_core's, positive when R_SB helps | imd3_vs_bodytied (stretch) |
-| transistor_gain_db, transistor_op1db_dbm | Small-signal gain and OP1dB of the transistors | |
+| transistor_gain_db, transistor_op1db_dbm | Small-signal gain and OP1dB of the table sweep | |
+| check_gain_db, check_op1db_dbm | Small-signal gain and OP1dB of the check sweep | |
 | model_gain_db, model_op1db_dbm | The same figures of the model on pa_core's table | |
 | bodytied_gain_db, bodytied_op1db_dbm, bodytied_imd3_dbc | The twin's transistor gain and OP1dB, and its model IMD3 | |
-| vg2_hold_pct, stage_hold_pct | Largest departure of VG2 and the VDD_PA current from their means over the quiet stretch | |
+| vg2_hold_pct, stage_hold_pct | Largest departure of VG2 and the VDD_PA current from their means over the quiet stretch of any of the three runs | |
 
-The bench exits non-zero when ngspice fails, the bias moves before the drive, the gain never falls 1 dB, the body tie does not land or the model gives no figure. Run it at one corner with `signoff sim signoff/wold_tx.toml model --corner tt --samples 0`.
+The bench exits non-zero when ngspice fails, the bias moves before the drive, the gain never falls 1 dB, the body tie does not land or the model gives no figure. Run it at one corner with `signoff sim signoff/wold_tx.toml model --corner tt --samples 0`. The unit test `test_table_with_memory_fails_agreement` tabulates an amplifier whose compression follows its drive with a lag of 6 RF cycles, in steps of 3 cycles. Its table compresses 1.4 dB late, and the check sweep's error passes the row's 0.5 dB.
 
-The figures below come from those runs. tt and ss_hot ran one at a time on commit fd19896, and ss_cold, ff_cold and ff_hot ran as one `signoff sim` with `-j 2` on commit 8f49c53, whose bench is the same. The transistor figures come from the extracted pa_core and bias, and the IMD3 and model figures from the model on the tables of the same run.
+The twin's sweep stays in this bench, because the stretch row reads imd3_advantage_db from it and benches share no results. The planted fault on the model's IMD3 is aimed at imd3_tt, so that it reruns the bench at tt alone.
+
+The figures below come from the CI run of revision d88ac6d. The transistor figures come from the extracted pa_core and bias, and the IMD3 and model figures from the model on the tables of the same run. The times are those of each run, with the CI run's other simulations on the same 8 cores.
 
 | Figure | Limit | tt | ss_hot | ss_cold | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
-| IMD3, model (imd3) | at most -30 dBc | -41.62 dBc | -38.15 dBc | -40.59 dBc | -43.14 dBc | -40.19 dBc |
-| OP1dB error, model against transistors (model_agreement) | at most 0.5 dB | 0.012 dB | 0.001 dB | 0.011 dB | 0.003 dB | 0.011 dB |
+| IMD3, model (imd3) | at most -30 dBc | -41.62 dBc | -38.15 dBc | -40.58 dBc | -43.14 dBc | -40.19 dBc |
+| OP1dB error, model against the check sweep (model_agreement) | at most 0.5 dB | 0.009 dB | 0.009 dB | 0.009 dB | 0.013 dB | 0.006 dB |
+| OP1dB error, model against its table's sweep (model_interpolation) | at most 0.1 dB | 0.012 dB | 0.001 dB | 0.011 dB | 0.003 dB | 0.011 dB |
 | IMD3 advantage over the twin (imd3_vs_bodytied, stretch) | at least 3 dB | 1.20 dB | 1.04 dB | 0.62 dB | 0.88 dB | 1.40 dB |
 | Transistor gain | | 16.46 dB | 14.79 dB | 16.46 dB | 17.60 dB | 16.49 dB |
-| Transistor OP1dB | | 10.10 dBm | 8.69 dBm | 9.70 dBm | 10.64 dBm | 9.79 dBm |
+| Transistor OP1dB, table sweep | | 10.10 dBm | 8.69 dBm | 9.70 dBm | 10.64 dBm | 9.79 dBm |
+| Transistor OP1dB, check sweep | | 10.12 dBm | 8.69 dBm | 9.72 dBm | 10.63 dBm | 9.81 dBm |
 | Model OP1dB | | 10.11 dBm | 8.68 dBm | 9.71 dBm | 10.64 dBm | 9.80 dBm |
 | Twin OP1dB, transistors | | 9.99 dBm | 8.45 dBm | 9.64 dBm | 10.54 dBm | 9.57 dBm |
 | Twin IMD3, model | | -40.42 dBc | -37.11 dBc | -39.96 dBc | -42.26 dBc | -38.80 dBc |
-| Time of the two sweeps | | 121 s, 123 s | 111 s, 107 s | 160 s, 141 s | 155 s, 167 s | 143 s, 155 s |
+| Time of the table, check and twin sweeps | | 71, 63, 72 s | 66, 61, 67 s | 70, 62, 73 s | 72, 67, 75 s | 69, 64, 73 s |
 
-VG2 and the VDD_PA current held within 0.0001 % over the quiet stretch at every corner, and every sweep ran 5.1 to 6.6 dB of drive past its compression point. The sweeps at the last three corners ran two at a time, which accounts for their longer times.
+VG2 and the VDD_PA current held within 0.0001 % over the quiet stretch of every run, and every table sweep ran 5.1 to 6.6 dB of drive past its compression point. The check sweeps agree with the table sweeps within 0.03 dB of OP1dB, so the 20-cycle steps show no memory that the model misses.
 
 The stretch row misses at every corner. At 6 dBm of output, the peak of two tones at 0 dBm each, pa_core's gain has fallen 0.24 dB and its phase has moved -0.92 degrees at tt, against 0.25 dB and -1.31 degrees for the twin. R_SB improves AM-PM at that level and leaves AM-AM nearly as it is, and the model gives 1.2 dB less IMD3 for it.
 
-The table of the tt run is kept as tests/cases/pa_core_tt_table.txt for the logic bench. The planted fault output_coil_decimal, in tests/faults, gives the output coil 38.7 nH in place of 3.87 nH. A copy of the project with the patch applied ran the model bench at tt, ss_hot and ff_cold, and missed imd3 with -20.22, -18.48 and -20.06 dBc, because the transistors' OP1dB fell to 0.64, 1.19 and -0.54 dBm. It was not run at ss_cold and ff_hot.
+The table of the tt run is kept as tests/cases/pa_core_tt_table.txt for the logic bench. The planted fault output_coil_decimal, in tests/faults, gives the output coil 38.7 nH in place of 3.87 nH. A copy of the project with the patch applied ran the model bench at tt, ss_hot and ff_cold, and missed imd3 with -20.22, -18.48 and -20.06 dBc, because the transistors' OP1dB fell to 0.64, 1.19 and -0.54 dBm. It was not run at ss_cold and ff_hot. With the check sweep in place, a copy of the work tree before d88ac6d with the patch applied ran the model bench at tt: imd3 was -20.22 dBc again, the check sweep found 0.63 dBm against the table sweep's 0.64 dBm, and model_agreement held at 0.009 dB, so the bench still prints every figure for a part that compresses early. In the CI run of d88ac6d the fault failed imd3_tt.
 
 Run two tones on the transistors at tt against the model, outside CI, and write the result into two_tone/record.md, failures too:
 
@@ -244,7 +266,7 @@ Run the tests, which build the netlists, the layouts and the sequencer, test the
 make test
 ```
 
-`make signoff` of revision b72bf81 took 51 minutes on eight cores, and CI of revision d403afe, which calls `make test`, took 50 minutes on a clean clone. That is longer than the 30 minutes that CI aims at. About 40 of those minutes are the transistor benches of signoff/wold_tx.toml, whose rows the specification binds at every corner and with 8 mismatch samples, so they stay in CI. The detector bench takes about 9 minutes a run at 13 runs, tx_top about 13 minutes at 5, tx_power about 3 minutes at 13, and the model bench about 4 minutes at 5, and the planted faults rerun their rows for another 12 minutes. The longer sweeps that no row needs run outside CI as make targets whose results are committed, failures too: `make crossings`, `make two-tone` and `make lowered-supply`.
+CI of revision d88ac6d, which calls `make test`, took 18 minutes 33 seconds and 117.4 CPU-minutes on a clean clone on eight cores, within the 30 minutes that CI aims at and the 180 CPU-minutes that let a 2-core machine finish inside CI's 120 minutes. .ci/run prints both figures when it exits. The detector bench takes 37 of those CPU-minutes over its 13 runs, tx_top 28 over 5, tx_power 19 over 13 and the model bench 17 over 5. doc/ci_time.md gives each bench's time and figures at tt before and after the changes that cut CI from 88 minutes and 483 CPU-minutes. The longer sweeps that no row needs run outside CI as make targets whose results are committed, failures too: `make crossings`, `make two-tone` and `make lowered-supply`.
 
 Draw the datasheet's curves from the folders of the last `make signoff` (this installs Matplotlib into the venv, which CI does not need):
 
@@ -265,6 +287,8 @@ Rerun one bench with `python3 -m measure.crossings --bench tx_idle`, which keeps
 The bias block is drawn by layout/bias.tcl, a Magic script that places the kit's own device generators in bands and joins them with straight wires. Each band has a tap strip below its devices and a channel of second-metal tracks above them, one track for each net. Nets that leave their band, and every port, run on third-metal trunks at the right edge, where the ports are labelled. The NMOS mirror and its cascodes, and the PMOS mirror with its seven replica units, are split into equal units that are interdigitated about the centre of their band with a dummy at each end. Each n-well holds the PMOS devices of one supply. The hold driver's PMOS sits beside the divider switch in the VDD_PA well, apart from the VDDA wells, and M_SHIFT_CAP sits beside M_SHIFT_N in the NMOS switch band. The devices, their sizes and terminals, and the order of the units stand in two tables at the top of the script, so a change to the circuit is made there.
 
 ![Bias layout](doc/bias_layout.png)
+
+The transmitter's benches simulate the bias block as `make extraction` writes it into build/extracted/bias_merged.spice. signoff extracts the drawn block with Magic, and measure/fingers.py then merges the fingers of each device into one instance of the schematic's name with mult set to its finger count, as for pa_core. Parallel devices of the schematic, such as the seven replica units, share the fingers on their nets, and each merged device keeps the mean of its fingers' own junction areas and perimeters, so their totals are those drawn. The twelve dummies with every terminal on one net are dropped, and every wiring capacitor stays. The netlist has 64 transistors in place of 183. At tt tx_idle then ran in 45 s in place of 104 s and tx_power in 87 s in place of 121 s, each with other runs on the same cores. signoff/bias.toml still signs the block off on signoff's own extraction, finger by finger. The mismatch samples then draw one value for each schematic device rather than each finger, which the kit's scaling with mult should make equivalent in spread.
 
 Draw both layouts into build/gds and redraw their pictures, then sign the bias block off with DRC in KLayout and Magic, LVS in netgen and the start bench on the extracted netlist:
 
@@ -337,11 +361,11 @@ make doc/test_sequencer_layout.png
 | spice | Levels above the leaves: coil, match_in, match_out, well_junction, test_sequencer, wold_tx |
 | rtl | The test sequencer in SystemVerilog, its co-simulation wrapper and the real-number model |
 | flow | The sequencer's design folder for OpenROAD-flow-scripts |
-| benches | ngspice decks: tx_power, tx_sparam, tx_idle, tx_top, and bias_start for the bias block alone, the model's Icarus harness model_tb, the logic bench logic_tb and the reset test reset_tb |
+| benches | ngspice decks: tx_power, tx_sparam, tx_idle, tx_top, test_mux, and bias_start for the bias block alone, the model's Icarus harness model_tb, the logic bench logic_tb and the reset test reset_tb |
 | layout | Magic scripts of the pa_core and bias layouts and the script that draws their pictures |
-| measure | Measurement code that the benches call: compression, stability, stress, detector law, the model's runner, the model bench, the two-tone run, the logic bench runner and the flow script |
+| measure | Measurement code that the benches call: compression, stability, stress, detector law, the model's runner, the model bench, the two-tone run, the logic bench runner, the flow script and the finger merge of the extractions |
 | tests | Tests of the measurement code, the flow script's report reading, the sequencer's and the model's unit benches, and their written inputs in tests/cases |
 | signoff | The sign-off configurations (wold_tx for the whole transmitter, pa_core and bias for the drawn blocks), the locked limits and the pending list |
 | crossings | The crossing configuration and its committed record |
 | two_tone | The two-tone configuration and its committed record |
-| doc | Design review table, design notes, the pa_core layout guide and the layout pictures |
+| doc | Design review table, design notes, the CI time record, the pa_core layout guide and the layout pictures |

@@ -74,7 +74,7 @@ The detector, the comparators and the test mux are not drawn, and the matches ar
 
 ## Results
 
-The figures below come from one run, `make signoff` of revision b72bf81, which runs `signoff run` whole on signoff/wold_tx.toml, signoff/pa_core.toml and signoff/bias.toml. All three ended SIGNOFF PASS. The transistor benches ran at the five corners of the table below, through the package above, and the mismatch rows ran 8 fixed-seed samples at tt. pa_core and bias ran as their extracted layouts, with Magic's wiring capacitance and no wire resistance, and the detector, comparators, test mux and the sequencer's gates ran as schematics. signoff's own table calls these rows met on the schematic for that reason. The model rows come from the real-number model on the tables that the same runs took from the transistors.
+The figures below come from one run, CI of revision d88ac6d on a clean clone, which runs `signoff run` whole on signoff/wold_tx.toml, signoff/pa_core.toml and signoff/bias.toml. All three ended SIGNOFF PASS. The transistor benches ran at the five corners of the table below, through the package above, and the mismatch rows ran 8 fixed-seed samples at tt. pa_core and bias ran as their extracted layouts, with Magic's wiring capacitance and no wire resistance, and the detector, comparators, test mux and the sequencer's gates ran as schematics. signoff's own table calls these rows met on the schematic for that reason. The model rows come from the real-number model on the tables that the same runs took from the transistors.
 
 | Corner | Process | Supply | VDDD | Temperature | Passives |
 |---|---|---|---|---|---|
@@ -88,7 +88,7 @@ The figures below come from one run, `make signoff` of revision b72bf81, which r
 |---|---|---|---|---|---|
 | Small-signal gain at 2.44 GHz | at least 10 dB | 16.46 dB | 14.79 dB | ss_hot | extracted |
 | Output 1 dB compression | at least 8 dBm | 10.10 dBm | 8.69 dBm | ss_hot | extracted |
-| Output 1 dB compression, 8 mismatch samples | at least 8 dBm | | 10.13 dBm | tt, sample 8 | extracted |
+| Output 1 dB compression, 8 mismatch samples | at least 8 dBm | | 9.99 dBm | tt, sample 8 | extracted |
 | PAE at OP1dB | at least 15 % at tt | 20.65 % | 16.46 % | ss_hot | extracted |
 | Voltage stress up to compression, share of rating | at most 1 | 0.717 | 0.828 | ff_hot | extracted |
 | Voltage stress from each enable edge | at most 1 | 0.769 | 0.925, M1 drain to source | ff_cold | extracted |
@@ -99,12 +99,13 @@ The figures below come from one run, `make signoff` of revision b72bf81, which r
 | Quiescent power, power stage, bias and test path | at most 55 mW at tt | 46.7 mW | | | extracted |
 | Power-down current, VDDA off included | at most 1 uA | 0.196 uA | 0.445 uA | ss_hot | extracted |
 | Bias settled from the enable edge | at most 0.5 us | 0.315 us | 0.383 us | ss_hot | extracted |
-| Detector error, 0 to 8 dBm, after the 27 C trim | at most 2 dB | 0.10 dB | 0.57 dB | ff_cold | schematic detector, extracted core |
-| Detector error, 8 mismatch samples | at most 2 dB | | 0.17 dB | tt, sample 3 | schematic detector, extracted core |
+| Detector error, 0 to 8 dBm, after the 27 C trim | at most 2 dB | 0.10 dB | 0.55 dB | ff_cold | schematic detector, extracted core |
+| Detector error, 8 mismatch samples | at most 2 dB | | 0.21 dB | tt, sample 3 | schematic detector, extracted core |
+| ATEST against the selected input, DET, REP, VG1 and VG2 | at most 5 mV | 2.12 mV | 3.64 mV | ss_hot | schematic mux, extracted core and bias |
 | Output at -6 dBm drive, whole circuit | at least 4 dBm | 9.60 dBm | 7.96 dBm | ss_hot | extracted |
 | Self-test, pass with drive and fail without | 1 | 1 | 1 | every corner | extracted |
 | IMD3, two tones 2 MHz apart at 0 dBm each | at most -30 dBc | -41.6 dBc | -38.2 dBc | ss_hot | model on extracted tables |
-| Model OP1dB against the transistors | at most 0.5 dB | 0.012 dB | 0.012 dB | tt | model and extracted |
+| Model OP1dB against a second transistor sweep | at most 0.5 dB | 0.009 dB | 0.013 dB | ff_cold | model and extracted |
 | IMD3 advantage over the body-tied twin (stretch, missed) | at least 3 dB | 1.20 dB | 0.62 dB | ss_cold | model on extracted tables |
 | Logic bench, failed checks | 0 | 0 of 170 | | | model and sequencer RTL |
 | Outputs unknown after reset | 0 | 0 | | | sequencer RTL and gate netlist |

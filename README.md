@@ -266,7 +266,7 @@ Run the tests, which build the netlists, the layouts and the sequencer, test the
 make test
 ```
 
-CI of revision d88ac6d, which calls `make test`, took 18 minutes 33 seconds and 117.4 CPU-minutes on a clean clone on eight cores, within the 30 minutes that CI aims at and the 180 CPU-minutes that let a 2-core machine finish inside CI's 120 minutes. .ci/run prints both figures when it exits. The detector bench takes 37 of those CPU-minutes over its 13 runs, tx_top 28 over 5, tx_power 19 over 13 and the model bench 17 over 5. doc/ci_time.md gives each bench's time and figures at tt before and after the changes that cut CI from 88 minutes and 483 CPU-minutes. The longer sweeps that no row needs run outside CI as make targets whose results are committed, failures too: `make crossings`, `make two-tone` and `make lowered-supply`.
+CI of revision d88ac6d, which calls `make test`, took 18 minutes 33 seconds and 117.4 CPU-minutes on a clean clone on eight cores, within the 30 minutes that CI aims at and the 180 CPU-minutes that let a 2-core machine finish inside CI's 120 minutes. CI of revision c664523, which adds only unit tests and documents, took 20 minutes 13 seconds and 128.9 CPU-minutes, with the same spec table. .ci/run prints both figures when it exits. The detector bench takes 37 of those CPU-minutes over its 13 runs, tx_top 28 over 5, tx_power 19 over 13 and the model bench 17 over 5. doc/ci_time.md gives each bench's time and figures at tt before and after the changes that cut CI from 88 minutes and 483 CPU-minutes. The longer sweeps that no row needs run outside CI as make targets whose results are committed, failures too: `make crossings`, `make two-tone` and `make lowered-supply`.
 
 Draw the datasheet's curves from the folders of the last `make signoff` (this installs Matplotlib into the venv, which CI does not need):
 

@@ -10,6 +10,7 @@ CI runs `make test`, which builds the netlists, layouts, extractions and the seq
 |---|---|---|---|
 | 6deb662 | 88 min | 483 min | clean clone, empty HOME, 8 cores, as recorded in design review finding 28 |
 | d88ac6d | 18 min 33 s | 117.4 min | clean clone under /tmp/CiClone, empty HOME, 8 cores. A model bench run of another folder shared the first 35 s. |
+| c664523 | 20 min 13 s | 128.9 min | clean clone under /tmp/FinalCi with a copy of the shared folder beside it, empty HOME, 8 cores. Its spec table equals that of d88ac6d. |
 
 At 117 CPU-minutes a machine with 2 cores needs about an hour for the simulations if the load divides evenly between them, inside CI's 120 minutes. The longest single run, tx_top at ff_cold, took 350 s, far inside its 30-minute time-out. The table below shares the CPU time of the d88ac6d run among the benches, from the times of their run folders. The rest is the three planted faults (197 s of wall time, of which the model bench at tt is the longest), the builds, the unit tests and the two drawn blocks' own configurations.
 

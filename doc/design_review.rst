@@ -230,3 +230,8 @@ The design at its first full sign-off was read as netlists, benches and measurem
      - low
      - The test mux bench selects DET, VG2, REP and VG1 through the sequencer with the bias on and the tester's load on the pad.
      - ``test_mux_error`` row of the test_mux bench, at every corner.
+   * - 31
+     - Drive at RFIN with the bias off, or VDDA rising after VDD_PA with PD low, takes M1 past its rating.
+     - medium
+     - No circuit change. The datasheet excludes both conditions.
+     - None. No bench runs either condition.

@@ -24,7 +24,7 @@ The macro is the subcircuit wold_tx in spice/wold_tx.spice. Every figure in this
 | RFIN | input | RF input, 50 ohm, DC-blocked on chip |
 | RFOUT | output | RF output into 50 ohm, DC-blocked on chip |
 | VDD_PA | supply | 2.5 V rail of the power stage and the VG2 divider |
-| VDDA | supply | 2.5 V rail of the bias, detector, comparators and mux, at most 50 mV above VDD_PA |
+| VDDA | supply | 2.5 V rail of the bias, detector, comparators and mux, at most 50 mV above VDD_PA, up together with VDD_PA or with PD high |
 | VDDD | supply | 1.8 V logic rail |
 | VSS | ground | Quiet ground of the bias, the test path, M2's gate bypass and the output bypass |
 | VSS_PA | ground | Ground of M1's sources, its replica, VG1's bypass and the snubber, on bond wires of its own |
@@ -64,8 +64,8 @@ The figures below come from the CI run of revision 0830328 on a clean clone, who
 | Quiescent power (tx_idle) | at most 55 mW at tt | 48.1 mW | tt | extracted pa_core and bias |
 | Power-down current, VDDA off included (tx_idle) | at most 1 uA | 0.993 uA | ss_hot | extracted pa_core and bias |
 | Bias settled from the enable edge (bias_settle, tx_idle) | at most 0.5 us | 0.399 us | ss_hot | extracted pa_core and bias |
-| Voltage stress ratio from each enable edge (startup_stress, tx_idle) | at most 1 | 0.929, M1 drain to source | ff_cold | extracted pa_core and bias |
-| Voltage stress ratio in power-down (powerdown_stress, tx_idle) | at most 1 | 0.922, M1 drain to source | ff_cold | extracted pa_core and bias |
+| Voltage stress ratio from each enable edge, no drive at RFIN (startup_stress, tx_idle) | at most 1 | 0.929, M1 drain to source | ff_cold | extracted pa_core and bias |
+| Voltage stress ratio in power-down, no drive at RFIN (powerdown_stress, tx_idle) | at most 1 | 0.922, M1 drain to source | ff_cold | extracted pa_core and bias |
 | ATEST against the selected input, four inputs (test_mux_error, test_mux) | at most 5 mV | 3.65 mV | ss_hot | schematic mux, extracted core and bias |
 | Detector error, 0 to 8 dBm (detector) | at most 2 dB | 0.56 dB | ff_cold | schematic detector, extracted core |
 | Detector error, 8 mismatch samples | at most 2 dB | 0.15 dB | tt, sample 8 | schematic detector, extracted core |
@@ -324,7 +324,7 @@ The design target is 3 %. pa_core_dc runs the extracted core on the extracted bi
 
 ### Rated input drive
 
-The datasheet rates the input drive at -1 dBm available. tx_power's sweep ends there, and its figure rated_stress_ratio holds the worst terminal voltage of every rated device over every step up to that drive. The project row rated_drive_stress holds it at 1.0 or below at every corner.
+The datasheet rates the input drive at -1 dBm available. tx_power's sweep ends there, and its figure rated_stress_ratio holds the worst terminal voltage of every rated device over every step up to that drive. The project row rated_drive_stress holds it at 1.0 or below at every corner. The rating holds only with the supplies up and the bias enabled and settled, because drive while the bias is off, or before it has settled after the enable edge, takes M1's gate-to-drain voltage past its 1.8 V rating at the cold corners.
 
 ## Running it
 

@@ -21,7 +21,7 @@ wold-tx is a 2.44 GHz class-AB power-amplifier macro on SKY130 for the 802.15.4 
 | RFIN | input | RF | 50 ohm drive at 2.44 GHz, DC-blocked on chip |
 | RFOUT | output | RF | 50 ohm load, DC-blocked on chip |
 | VDD_PA | supply | 2.375 to 2.625 V | Power-stage drain supply through match_out, and the VG2 divider |
-| VDDA | supply | same rail as VDD_PA | Bias, detector, comparators and mux, at most 50 mV above VDD_PA |
+| VDDA | supply | same rail as VDD_PA | Bias, detector, comparators and mux, at most 50 mV above VDD_PA, up together with VDD_PA or with PD high |
 | VDDD | supply | 1.60 to 1.95 V | Logic and the comparators' output stages |
 | VSS | ground | | Bias, test path, M2's gate bypass and the output bypass |
 | VSS_PA | ground | | M1's sources, its replica, VG1's bypass and the snubber |
@@ -40,12 +40,15 @@ wold-tx is a 2.44 GHz class-AB power-amplifier macro on SKY130 for the 802.15.4 
 | Condition | Value |
 |---|---|
 | VDD_PA and VDDA | 2.375 to 2.625 V, VDDA at most 50 mV above VDD_PA |
+| Supply order | VDDA up together with VDD_PA, or PD high until VDDA is up |
 | VDDD | 1.60 to 1.95 V |
 | Temperature | -20 to 85 C |
 | IREF | 20 uA |
 | RF source and load | 50 ohm |
 | CLK | 32 MHz |
 | ATEST load | 10 pF in parallel with 1 Mohm |
+
+Bring VDDA up together with VDD_PA, or hold PD high until VDDA is up. With PD low, a fast VDDA ramp after VDD_PA turns the VG2 divider on while VG1 is still low, and M2 lifts M1's drain past its 1.8 V rating. The 50 mV rule already keeps VDDA from coming up ahead of VDD_PA.
 
 Every figure assumes the package below, which the benches place between ideal board supplies and the macro. Keep VSS and VSS_PA on separate bond wires and join them only on the board. If the bypass of M2's gate shares M1's source wire, the stage is unstable (K near 0.2 at tt).
 
@@ -58,11 +61,11 @@ Every figure assumes the package below, which the benches place between ideal bo
 
 ## Absolute maximum ratings
 
-Every device stays within its voltage rating up to these limits at every corner of the specification. The benches judged no condition beyond them, so operation past any of them is not covered.
+With the supplies up and the bias enabled and settled, every device stays within its voltage rating up to these limits at every corner of the specification. Drive at RFIN while the bias is off (PD high with TEST_EN low), or before the bias has settled after the enable edge, takes M1's gate-to-drain voltage past its 1.8 V rating at the cold corners, so keep the drive off then. The benches judged no condition beyond them, so operation past any of them is not covered.
 
 | Rating | Limit | Basis |
 |---|---|---|
-| Input drive at RFIN, available from 50 ohm | -1 dBm | tx_power steps up to this drive, and the row rated_drive_stress holds the worst terminal voltage of every device at or below its rating over every step at every corner |
+| Input drive at RFIN, available from 50 ohm | -1 dBm, with the bias enabled and settled | tx_power starts from the enabled stage and steps up to this drive, and the row rated_drive_stress holds the worst terminal voltage of every device at or below its rating over every step at every corner |
 | VDD_PA and VDDA | 2.625 V | the fast corners of the benches |
 | VDDD | 1.95 V | the fast corners of the benches |
 | Temperature | -20 to 85 C | the cold and hot corners |
@@ -105,8 +108,8 @@ The figures below come from one run, CI of revision 0830328 on a clean clone, wh
 | PAE at OP1dB | at least 15 % at tt | 20.52 % | 16.59 % | ss_hot | extracted |
 | Voltage stress up to compression, share of rating | at most 1 | 0.713 | 0.826 | ff_hot | extracted |
 | Voltage stress up to the rated drive of -1 dBm | at most 1 | 0.838 | 0.960 | ff_cold | extracted |
-| Voltage stress from each enable edge | at most 1 | 0.772 | 0.929, M1 drain to source | ff_cold | extracted |
-| Voltage stress in power-down | at most 1 | 0.766 | 0.922, M1 drain to source | ff_cold | extracted |
+| Voltage stress from each enable edge, no drive at RFIN | at most 1 | 0.772 | 0.929, M1 drain to source | ff_cold | extracted |
+| Voltage stress in power-down, no drive at RFIN | at most 1 | 0.766 | 0.922, M1 drain to source | ff_cold | extracted |
 | Rollett K, 0.1 to 10 GHz | above 1 | 1.39 | 1.25 | ss_cold | extracted |
 | Largest delta, 0.1 to 10 GHz | below 1 | 0.911 | 0.932 | ss_hot | extracted |
 | S11, 2.40 to 2.48 GHz (stretch) | at most -10 dB | -15.1 dB | -13.8 dB | ss_hot | extracted |
@@ -153,13 +156,13 @@ DET less REP as read through ATEST against the true output, and the error of the
 
 The tester runs the self-test with the sequencer. It needs a 50 ohm RF source at 2.44 GHz, a DC meter on ATEST and two DAC outputs on VTH_HI and VTH_LO.
 
-1. Hold PD high and TEST_EN low, run CLK at 32 MHz, and release RST_N while TEST_EN is low.
+1. Hold PD high and TEST_EN low, keep RFIN undriven until step 5, run CLK at 32 MHz, and release RST_N while TEST_EN is low.
 2. Raise TEST_EN. The sequencer requests bias and counts 32 CLK cycles (1.0 us) before it takes a strobe, and the bias settles within 0.5 us.
 3. Set TSEL to 1 and read REP on ATEST with no drive. Every mux gate stays open for 4 CLK periods after a new selection, so that ATEST discharges first.
 4. Set each window from REP and the detector law, DET - REP = U ln I0(k A / U), where A is the peak amplitude at RFOUT, U is 53.6 mV and k is 0.447. The small-drive window spans -4 to 12 dBm of output and the function-drive window spans 6 dBm up to the 0.95 V pin limit.
 5. Drive -12 dBm of available power, set the small-drive window, and strobe. Keep STROBE high and low for at least 3 CLK periods, and read the results 5 CLK periods after the rising edge.
 6. Drive -6 dBm, set the function-drive window, strobe and read again.
-7. Read TEST_PASS and TEST_FAIL. TEST_FAIL stays set from any failed strobe until TEST_EN falls. Lower TEST_EN to clear the results and return the bias to PD.
+7. Turn the drive off and read TEST_PASS and TEST_FAIL. TEST_FAIL stays set from any failed strobe until TEST_EN falls. With the drive off, lower TEST_EN to clear the results and return the bias to PD.
 
 Wait the 5 CLK periods after each strobe and do not wait for TEST_DONE, which stays high from the first strobe.
 

@@ -48,7 +48,7 @@ wold-tx is a 2.44 GHz class-AB power-amplifier macro on SKY130 for the 802.15.4 
 | CLK | 32 MHz |
 | ATEST load | 10 pF in parallel with 1 Mohm |
 
-Bring VDDA up together with VDD_PA, or hold PD high until VDDA is up. With PD low, a fast VDDA ramp after VDD_PA turns the VG2 divider on while VG1 is still low, and M2 lifts M1's drain past its 1.8 V rating. The 50 mV rule already keeps VDDA from coming up ahead of VDD_PA.
+The supply order matters because, with PD low, a fast VDDA ramp after VDD_PA turns the VG2 divider on while VG1 is still low, and M2 lifts M1's drain past its 1.8 V rating. The 50 mV rule already keeps VDDA from coming up ahead of VDD_PA.
 
 Every figure assumes the package below, which the benches place between ideal board supplies and the macro. Keep VSS and VSS_PA on separate bond wires and join them only on the board. If the bypass of M2's gate shares M1's source wire, the stage is unstable (K near 0.2 at tt).
 
